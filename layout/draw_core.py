@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+# Draws the pocketsense core cells, one GDS a cell in build/layout/ (python3 layout/draw_core.py [CELL ...]).
+import os
+import sys
+import tempfile
+
+import gdstk
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
+
+# layers
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "m1": (8, 0),
+    "m2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
+    "nwell": (31, 0), "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0),
+    "mim": (36, 0), "vmim": (129, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "extblock": (111, 0), "polyres": (128, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "topmetal1": (126, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "topmetal1": (126, 25)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUT = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
+
+# Shapes of the kit's cells that this script draws itself or that carry no
+# device: pins and texts would become stray ports, nBuLay breaks NBL rules.
+DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0), (32, 0), (10, 2), (36, 2), (126, 2)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYER[layer] if isinstance(layer, str) else layer
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def wire(cell, layer, points, width=0.2):
+    """Manhattan wire through points, each end carried half a width past its point."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+# kit devices
+class Device:
+    """A kit device placed in a cell, with its shapes in the cell's coordinates."""
+
+    def __init__(self, shapes, x, y):
+        def moved(box):
+            return (snap(box[0] + x), snap(box[1] + y), snap(box[2] + x), snap(box[3] + y))
+
+        self.strips = sorted(set(moved(b) for b in shapes.get((8, 0), [])))
+        self.gates = sorted(set(moved(b) for b in shapes.get((5, 0), [])))
+        activ = max(shapes.get((1, 0), [(0, 0, 0, 0)]), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.activ = moved(activ)
+        boxes = [moved(b) for layer in shapes.values() for b in layer]
+        self.box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                    max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+_kit_cache = {}
+
+
+def kit_cell(kind, params):
+    """Flattened polygons of one kit PCell, by layer, with its Activ's lower left at the origin."""
+    key = (kind, tuple(sorted(params.items())))
+    if key in _kit_cache:
+        return _kit_cache[key]
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    device = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if device is None:
+        raise ValueError(f"no kit cell {kind}")
+    top = layout.create_cell("top")
+    top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans()))
+    top.flatten(True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "device.gds")
+        layout.write(path)
+        library = gdstk.read_gds(path)
+    cell = [c for c in library.cells if c.name == "top"][0]
+    polygons = {}
+    for polygon in cell.polygons:
+        layer = (polygon.layer, polygon.datatype)
+        if layer in DROPPED:
+            continue
+        polygons.setdefault(layer, []).append(polygon)
+    activ = polygons.get((1, 0)) or polygons.get((36, 0)) or polygons.get((5, 0))
+    origin = min(p.bounding_box()[0][0] for p in activ), min(p.bounding_box()[0][1] for p in activ)
+    for layer in polygons.values():
+        for polygon in layer:
+            polygon.translate(-origin[0], -origin[1])
+    _kit_cache[key] = polygons
+    return polygons
+
+
+def place(cell, kind, x, y, **params):
+    """Places a kit PCell (nmosHV, pmosHV, nmos, pmos, rhigh, rppd, cmim) with the lower left of its
+    Activ (of its MIM or poly where it has none) at (x, y). Parameters are the PCell's, as strings with units."""
+    polygons = kit_cell(kind, params)
+    shapes = {}
+    for layer, items in polygons.items():
+        for polygon in items:
+            copy = polygon.copy()
+            copy.translate(x, y)
+            cell.add(copy)
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+    return Device(shapes, x, y)
+
+
+# contacts and vias
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """An array of square cuts, centred in a box."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1) / 2 - (nx * pitch - space) / 2
+    bottom = (y0 + y1) / 2 - (ny * pitch - space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            xa, ya = left + i * pitch, bottom + j * pitch
+            rect(cell, layer, xa, ya, xa + size, ya + size)
+
+
+def via(cell, x, y, bottom, top, nx=1, ny=1):
+    """Via stack centred at (x, y) from bottom (poly, activ or a metal) up to a metal, with landing pads.
+    An inner pad of Metal2 and above is 0.38 um square to meet the minimum area."""
+    pitch = 0.41
+    width, height = (nx - 1) * pitch, (ny - 1) * pitch
+    centres = [(x - width / 2 + i * pitch, y - height / 2 + j * pitch) for i in range(nx) for j in range(ny)]
+    if bottom in ("poly", "activ"):
+        rect(cell, bottom, x - (0.3 + width) / 2, y - (0.3 + height) / 2, x + (0.3 + width) / 2, y + (0.3 + height) / 2)
+        for cx, cy in centres:
+            rect(cell, "cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        levels = METALS[:METALS.index(top) + 1]
+        first = -1
+    else:
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        first = 0
+    for index, metal in enumerate(levels):
+        inner = index != first and index != len(levels) - 1
+        side = 0.38 if inner and metal != "m1" else 0.3
+        rect(cell, metal, x - (side + width) / 2, y - (side + height) / 2,
+             x + (side + width) / 2, y + (side + height) / 2)
+        if index < len(levels) - 1:
+            for cx, cy in centres:
+                rect(cell, CUT[metal], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def strip_vias(cell, x0, y0, x1, y1, bottom="m1", top="m2"):
+    """Vias along a vertical Metal strip, the strip itself and the upper metal over it."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    width = max(x1 - x0, 0.3)
+    xc = (x0 + x1) / 2
+    for metal in levels:
+        rect(cell, metal, xc - width / 2, y0, xc + width / 2, y1)
+        if metal in CUT and metal != top:
+            cuts(cell, CUT[metal], xc - 0.1, y0 + 0.05, xc + 0.1, y1 - 0.05, 0.19, 0.22)
+
+
+# ties
+def tap(cell, kind, x0, y0, x1, y1, contacts=True):
+    """Substrate (ptap) or well (ntap) tie: Activ, its implant, contacts and Metal1. The ntap's NWell is the caller's."""
+    rect(cell, "activ", x0, y0, x1, y1)
+    if kind == "ptap":
+        rect(cell, "psd", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    rect(cell, "m1", x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    if contacts:
+        cuts(cell, "cont", x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07, 0.16, 0.18)
+
+
+# ports
+def port(cell, name, layer, x0, y0, x1, y1):
+    """Port label: pin shape over the metal, and the name as text in its middle."""
+    rect(cell, PIN[layer], x0, y0, x1, y1)
+    rect(cell, layer, x0, y0, x1, y1)
+    number, datatype = TEXT[layer]
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=datatype))
+
+
+def write(cell):
+    os.makedirs(OUT, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(os.path.join(OUT, cell.name + ".gds"))
+
+
+# MOS helpers
+def gate_tie(cell, device, side, y, x=None, to="m1"):
+    """Carries every gate of a device by poly to height y above or below it, joins them
+    there and puts a contact (and vias up to 'to') at x."""
+    gates = device.gates
+    for x0, y0, x1, y1 in gates:
+        if side == "top":
+            rect(cell, "poly", x0, y1 - 0.01, x1, y)
+        else:
+            rect(cell, "poly", x0, y, x1, y0 + 0.01)
+    left, right = gates[0][0], gates[-1][2]
+    x = (left + right) / 2 if x is None else x
+    rect(cell, "poly", min(left, x - 0.15), y - 0.15, max(right, x + 0.15), y + 0.15)
+    via(cell, x, y, "poly", to)
+    return x
+
+
+# cells
+def ps_lsdown():
+    cell = gdstk.Cell("ps_lsdown")
+    hv_n = dict(w="1u", l="0.45u", ng="1")
+
+    # devices: a column a stage, NMOS below, PMOS above
+    y_n, y_p = 0.0, 4.0
+    xmin = place(cell, "nmosHV", 0.0, y_n, **hv_n)
+    xmip = place(cell, "pmosHV", xmin.strips[1][0] - 0.85, y_p, w="2u", l="0.4u", ng="1")
+    xmna = place(cell, "nmosHV", 4.2, y_n, **hv_n)
+    xmnb = place(cell, "nmosHV", 6.2, y_n, **hv_n)
+    xmpa = place(cell, "pmos", xmna.strips[1][0] - 0.58, y_p, w="0.3u", l="0.13u", ng="1")
+    xmpb = place(cell, "pmos", xmnb.strips[1][0] - 0.58, y_p, w="0.3u", l="0.13u", ng="1")
+    x_lv = xmnb.activ[2] + 1.2
+    xmon = place(cell, "nmos", x_lv, y_n, w="0.5u", l="0.13u", ng="1")
+    xmop = place(cell, "pmos", x_lv, y_p, w="1u", l="0.13u", ng="1")
+
+    # wells and thick oxide
+    rect(cell, "tgo", -0.62, -1.5, xmnb.activ[2] + 0.3, 1.6)
+    rect(cell, "tgo", -0.62, -1.5, 1.75, 7.82)
+    rect(cell, "nwell", -0.62, 3.38, 1.75, 7.82)
+    rect(cell, "nwell", xmpa.activ[0] - 0.31, 3.69, xmop.activ[2] + 0.31, 6.4)
+
+    # ties and rails
+    tap(cell, "ptap", -0.3, -1.2, xmnb.activ[2], -0.6)
+    tap(cell, "ptap", x_lv - 0.3, -1.2, xmop.activ[2] + 0.2, -0.6)
+    rect(cell, "m1", -0.3, -1.18, xmop.activ[2] + 0.2, -0.62)
+    tap(cell, "ntap", 0.0, 6.6, 1.1, 7.2)
+    tap(cell, "ntap", xmpa.activ[0], 5.6, xmop.activ[2], 6.1)
+    port(cell, "vssa", "m1", -0.3, -1.18, xmop.activ[2] + 0.2, -0.62)
+    port(cell, "vdda", "m1", 0.02, 6.62, 1.08, 7.18)
+    port(cell, "vddd", "m1", xmpa.activ[0] + 0.02, 5.62, xmop.activ[2] - 0.02, 6.08)
+
+    # sources
+    for device in (xmin, xmna, xmnb, xmon):
+        x0, y0, x1, y1 = device.strips[0]
+        rect(cell, "m1", x0, -0.7, x1, y1)
+    rect(cell, "m1", xmip.strips[0][0], xmip.strips[0][1], xmip.strips[0][2], 6.7)
+    for device in (xmpa, xmpb, xmop):
+        x0, y0, x1, y1 = device.strips[0]
+        rect(cell, "m1", x0, y0, x1, 5.7)
+
+    # drains, one Metal1 line a column
+    for low, high in ((xmin, xmip), (xmna, xmpa), (xmnb, xmpb), (xmon, xmop)):
+        rect(cell, "m1", low.strips[1][0], low.strips[1][1], low.strips[1][2], high.strips[1][3])
+
+    # gates
+    rect(cell, "poly", xmip.gates[0][0], xmin.gates[0][3] - 0.01, xmip.gates[0][2], xmip.gates[0][1] + 0.01)
+    rect(cell, "poly", xmop.gates[0][0], xmon.gates[0][3] - 0.01, xmop.gates[0][2], xmop.gates[0][1] + 0.01)
+    track = {"in": 1.7, "inb": 2.2, "q": 2.7, "qb": 3.2}
+    taps = {name: [] for name in track}
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    def gate(device, side, net, x=None):
+        taps[net].append(gate_tie(cell, device, side, track[net], x, "m2"))
+
+    via(cell, centre(xmin.gates[0]), track["in"], "poly", "m2")
+    taps["in"].append(centre(xmin.gates[0]))
+    gate(xmna, "top", "inb")
+    gate(xmnb, "top", "in")
+    gate(xmpa, "bottom", "qb", centre(xmpa.strips[1]) - 0.42)
+    gate(xmpb, "bottom", "q", centre(xmpb.strips[1]) - 0.42)
+    x_gate_lv = centre(xmop.strips[1]) - 0.42
+    rect(cell, "poly", x_gate_lv - 0.15, track["qb"] - 0.15, xmop.gates[0][2], track["qb"] + 0.15)
+    via(cell, x_gate_lv, track["qb"], "poly", "m2")
+    taps["qb"].append(x_gate_lv)
+
+    # drains onto their tracks
+    for device, net in ((xmin, "inb"), (xmna, "q"), (xmnb, "qb")):
+        x = centre(device.strips[1])
+        via(cell, x, track[net], "m1", "m2")
+        taps[net].append(x)
+
+    for net, xs in taps.items():
+        wire(cell, "m2", [(min(xs), track[net]), (max(xs), track[net])])
+    port(cell, "in", "m2", 2.0, track["in"] - 0.1, 2.4, track["in"] + 0.1)
+    x0, y0, x1, y1 = xmon.strips[1]
+    port(cell, "out", "m1", x0, 1.5, x1, 2.5)
+    return cell
+
+
+CELLS = {
+    "ps_lsdown": ps_lsdown,
+}
+
+
+def main(names):
+    for name in names or CELLS:
+        write(CELLS[name]())
+        print(f"{name}: {os.path.join('build/layout', name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
