@@ -297,7 +297,175 @@ def ps_lsdown():
     return cell
 
 
+def ps_comp():
+    cell = gdstk.Cell("ps_comp")
+    hv_p = dict(l="1u", ng="1")
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    def dummy(device, side, y_pad, y_rail):
+        """Ties a dummy's gate, source and drain to the rail beside it by one Metal1 block."""
+        gate_tie(cell, device, side, y_pad)
+        edge = device.activ[3] if side == "top" else device.activ[1]
+        rect(cell, "m1", device.activ[0] + 0.07, edge, device.activ[2] - 0.07, y_rail)
+
+    # rows, bottom to top: small NMOS, load (two rows), small PMOS, input pair
+    y_n, y_l2, y_l1, y_p2, y_p1 = 0.0, 3.6, 12.0, 20.6, 24.7
+    x_trunk = {"a": -3.0, "x": -2.0}
+
+    # small NMOS: xm5, xm7, xmn, xmb
+    xm5 = place(cell, "nmosHV", 0.0, y_n, w="2u", l="1u", ng="1")
+    xm7 = place(cell, "nmosHV", 5.95, y_n, w="1u", l="0.45u", ng="1")
+    xmn = place(cell, "nmosHV", 8.0, y_n, w="2u", l="2u", ng="1")
+    xmb = place(cell, "nmosHV", 12.0, y_n, w="2u", l="2u", ng="1")
+
+    # small PMOS: xm6, xm8, xmpd, xmpt
+    xm6 = place(cell, "pmosHV", 0.0, y_p2, w="6u", l="1u", ng="3")
+    xm8 = place(cell, "pmosHV", 6.0, y_p2, w="2u", l="0.4u", ng="1")
+    xmpd = place(cell, "pmosHV", 9.0, y_p2, w="2u", l="1u", ng="1")
+    xmpt = place(cell, "pmosHV", 12.0, y_p2, w="12u", l="1u", ng="6")
+    x_trunk.update(y=centre(xm6.strips[1]), out=centre(xm8.strips[1]),
+                   pb=centre(xmpd.strips[1]), tail=centre(xmpt.strips[3]))
+
+    # mirror load, common centroid in two rows with dummies at the ends
+    load = {}
+    for row, y, order in (("l2", y_l2, "DBAD"), ("l1", y_l1, "DABD")):
+        for index, kind in enumerate(order):
+            unit = place(cell, "nmosHV", 7.4 * index, y, w="6u", l="6u", ng="1")
+            load.setdefault((row, kind), []).append(unit)
+
+    # input pair, common centroid in one row with dummies at the ends
+    pair = {}
+    for index, kind in enumerate("DABBAABBAD"):
+        unit = place(cell, "pmosHV", 2.28 * index, y_p1, w="10u", **hv_p)
+        pair.setdefault(kind, []).append(unit)
+
+    # wells, thick oxide and ties
+    right = 7.4 * 3 + load["l1", "D"][-1].activ[2] - load["l1", "D"][-1].activ[0]
+    rect(cell, "tgo", -3.6, -2.6, right + 1.6, y_p1 + 12.0)
+    rect(cell, "nwell", -0.62, 19.0, max(pair["D"][-1].activ[2], xmpt.activ[2]) + 0.62, y_p1 + 10.62)
+    rail_n = (-2.2, -1.6)
+    rail_l = (y_l2 + 6.9, y_l2 + 7.5)
+    rail_p = (y_p2 + 2.6, y_p2 + 3.2)
+    tap(cell, "ptap", -0.5, rail_n[0], right + 1.0, rail_n[1])
+    tap(cell, "ptap", -0.5, rail_l[0], right, rail_l[1])
+    tap(cell, "ntap", 0.0, rail_p[0], xmpt.activ[2] + 0.5, rail_p[1])
+    rect(cell, "psd", -0.18, y_p1 - 0.4, pair["D"][-1].activ[2] + 0.18, y_p1 + 10.4)
+    rect(cell, "m1", right + 0.5, rail_n[0] + 0.02, right + 0.98, rail_l[1] - 0.02)
+    rect(cell, "m1", right - 0.1, rail_l[0] + 0.02, right + 0.98, rail_l[1] - 0.02)
+    port(cell, "vssa", "m1", -0.48, rail_n[0] + 0.02, right + 0.98, rail_n[1] - 0.02)
+    port(cell, "vdda", "m1", 0.02, rail_p[0] + 0.02, xmpt.activ[2] - 0.02, rail_p[1] - 0.02)
+
+    # sources onto the rails
+    for device in (xm5, xm7, xmn, xmb):
+        x0, y0, x1, y1 = device.strips[0]
+        rect(cell, "m1", x0, rail_n[1] - 0.05, x1, y1)
+    for device in (xm6, xm8, xmpd, xmpt):
+        for x0, y0, x1, y1 in device.strips[::2]:
+            rect(cell, "m1", x0, y0, x1, rail_p[0] + 0.05)
+    for unit in load["l2", "A"] + load["l2", "B"]:
+        x0, y0, x1, y1 = unit.strips[0]
+        rect(cell, "m1", x0, y0, x1, rail_l[0] + 0.05)
+    for unit in load["l1", "A"] + load["l1", "B"]:
+        x0, y0, x1, y1 = unit.strips[0]
+        rect(cell, "m1", x0, rail_l[1] - 0.05, x1, y1)
+
+    # dummies
+    for unit in load["l2", "D"]:
+        dummy(unit, "top", y_l2 + 6.5, rail_l[0] + 0.05)
+    for unit in load["l1", "D"]:
+        dummy(unit, "bottom", y_l1 - 0.5, rail_l[1] - 0.05)
+    for unit in pair["D"]:
+        dummy(unit, "bottom", y_p1 - 0.5, rail_p[1] - 0.05)
+
+    # nets: Metal2 along the rows, Metal3 trunks between them
+    taps = {}
+
+    def join(net, x, y, trunk=False):
+        taps.setdefault((net, y), []).append(x)
+        if trunk:
+            taps[net, y].append(x_trunk[net])
+            via(cell, x_trunk[net], y, "m2", "m3")
+
+    def drain(device, index, net, y):
+        via(cell, centre(device.strips[index]), y, "m1", "m2")
+        join(net, centre(device.strips[index]), y)
+
+    # input pair
+    for unit in pair["A"] + pair["B"]:
+        drain(unit, 0, "tail", y_p1 + 2)
+    for unit in pair["A"]:
+        drain(unit, 1, "a", y_p1 + 5)
+        join("inp", gate_tie(cell, unit, "top", y_p1 + 10.6, to="m2"), y_p1 + 10.6)
+    for unit in pair["B"]:
+        drain(unit, 1, "x", y_p1 + 8)
+        join("inn", gate_tie(cell, unit, "top", y_p1 + 11.2, to="m2"), y_p1 + 11.2)
+    join("tail", x_trunk["tail"], y_p1 + 2, True)
+    join("a", x_trunk["a"], y_p1 + 5, True)
+    join("x", x_trunk["x"], y_p1 + 8, True)
+
+    # load
+    for row, y in (("l2", y_l2), ("l1", y_l1)):
+        for unit in load[row, "A"]:
+            drain(unit, 1, "a", y + 2)
+        for unit in load[row, "B"]:
+            drain(unit, 1, "x", y + 4)
+        side, y_gate = ("bottom", y - 0.6) if row == "l2" else ("top", y + 6.6)
+        for unit in load[row, "A"] + load[row, "B"]:
+            join("a", gate_tie(cell, unit, side, y_gate, to="m2"), y_gate)
+        join("a", x_trunk["a"], y_gate, True)
+        join("a", x_trunk["a"], y + 2, True)
+        join("x", x_trunk["x"], y + 4, True)
+
+    # small PMOS
+    for device, net in ((xm6, "y"), (xmpt, "tail")):
+        for index in range(1, len(device.strips), 2):
+            drain(device, index, net, y_p2 + 1.0)
+    via(cell, x_trunk["y"], y_p2 + 1.0, "m2", "m3")
+    via(cell, x_trunk["tail"], y_p2 + 1.0, "m2", "m3")
+    via(cell, x_trunk["pb"], y_p2 + 1.0, "m1", "m3")
+    via(cell, x_trunk["out"], y_p2 + 1.0, "m1", "m3")
+    for device in (xm6, xmpd, xmpt):
+        join("pb", gate_tie(cell, device, "bottom", y_p2 - 0.6, to="m2"), y_p2 - 0.6)
+    join("pb", x_trunk["pb"], y_p2 - 0.6, True)
+    join("y", gate_tie(cell, xm8, "bottom", y_p2 - 1.2, to="m2"), y_p2 - 1.2)
+    join("y", x_trunk["y"], y_p2 - 1.2, True)
+
+    # small NMOS
+    via(cell, x_trunk["y"], y_n + 1.0, "m1", "m3")
+    via(cell, x_trunk["pb"], y_n + 1.0, "m1", "m3")
+    via(cell, x_trunk["out"], y_n + 0.5, "m1", "m3")
+    join("x", gate_tie(cell, xm5, "bottom", y_n - 0.6, to="m2"), y_n - 0.6)
+    join("x", x_trunk["x"], y_n - 0.6, True)
+    join("y", gate_tie(cell, xm7, "bottom", y_n - 1.2, to="m2"), y_n - 1.2)
+    join("y", x_trunk["y"], y_n - 1.2, True)
+    join("ib", gate_tie(cell, xmn, "bottom", y_n - 0.6, to="m2"), y_n - 0.6)
+    join("ib", gate_tie(cell, xmb, "bottom", y_n - 0.6, to="m2"), y_n - 0.6)
+    x0, y0, x1, y1 = xmb.strips[1]
+    rect(cell, "m1", x0, y_n - 0.6, x1, y1)
+    drain(xmb, 1, "ib", y_n - 0.6)
+
+    for (net, y), xs in taps.items():
+        wire(cell, "m2", [(min(xs), y), (max(xs), y)])
+    trunks = {"a": (y_l2 - 0.6, y_p1 + 5), "x": (y_n - 0.6, y_p1 + 8), "y": (y_n - 1.2, y_p2 + 1.0),
+              "out": (y_n + 0.5, y_p2 + 1.0), "pb": (y_n + 1.0, y_p2 + 1.0), "tail": (y_p2 + 1.0, y_p1 + 2)}
+    for net, (low, high) in trunks.items():
+        wire(cell, "m3", [(x_trunk[net], low), (x_trunk[net], high)], 0.3)
+
+    # ports
+    x_in = centre(pair["A"][0].gates[0])
+    port(cell, "inp", "m2", x_in - 0.4, y_p1 + 10.5, x_in + 0.4, y_p1 + 10.7)
+    x_in = centre(pair["B"][0].gates[0])
+    port(cell, "inn", "m2", x_in - 0.4, y_p1 + 11.1, x_in + 0.4, y_p1 + 11.3)
+    port(cell, "ib", "m2", 11.0, y_n - 0.7, 12.0, y_n - 0.5)
+    x0, y0, x1, y1 = xm7.strips[1]
+    port(cell, "out", "m1", x0, y0, x1, y1)
+    return cell
+
+
 CELLS = {
+    "ps_comp": ps_comp,
     "ps_lsdown": ps_lsdown,
 }
 
