@@ -72,9 +72,10 @@ class Device:
 _kit_cache = {}
 
 
-def kit_cell(kind, params):
-    """Flattened polygons of one kit PCell, by layer, with its Activ's lower left at the origin."""
-    key = (kind, tuple(sorted(params.items())))
+def kit_cell(kind, params, rotation=0):
+    """Flattened polygons of one kit PCell, by layer, turned by rotation degrees, with the lower left
+    of its Activ (of its MIM or poly where it has none) at the origin."""
+    key = (kind, tuple(sorted(params.items())), rotation)
     if key in _kit_cache:
         return _kit_cache[key]
     layout = kdb.Layout()
@@ -83,7 +84,7 @@ def kit_cell(kind, params):
     if device is None:
         raise ValueError(f"no kit cell {kind}")
     top = layout.create_cell("top")
-    top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans()))
+    top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(rotation // 90, False, 0, 0)))
     top.flatten(True)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "device.gds")
@@ -105,10 +106,11 @@ def kit_cell(kind, params):
     return polygons
 
 
-def place(cell, kind, x, y, **params):
+def place(cell, kind, x, y, rotation=0, **params):
     """Places a kit PCell (nmosHV, pmosHV, nmos, pmos, rhigh, rppd, cmim) with the lower left of its
-    Activ (of its MIM or poly where it has none) at (x, y). Parameters are the PCell's, as strings with units."""
-    polygons = kit_cell(kind, params)
+    Activ (of its MIM or poly where it has none) at (x, y), turned by rotation degrees counterclockwise.
+    Parameters are the PCell's, as strings with units."""
+    polygons = kit_cell(kind, params, rotation)
     shapes = {}
     for layer, items in polygons.items():
         for polygon in items:
@@ -464,7 +466,136 @@ def ps_comp():
     return cell
 
 
+def ps_bias():
+    cell = gdstk.Cell("ps_bias")
+    unit = dict(w="4u", l="2u", ng="1")
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    def dummy(device, side, y_pad, y_rail):
+        gate_tie(cell, device, side, y_pad)
+        edge = device.activ[3] if side == "top" else device.activ[1]
+        rect(cell, "m1", device.activ[0] + 0.07, edge, device.activ[2] - 0.07, y_rail)
+
+    # rows, bottom to top: resistor, NMOS, PMOS, start-up pull-up
+    y_r, y_n, y_p, y_s = -4.5, 0.0, 7.5, 13.9
+    x_trunk = {"nsrc": -1.0, "nbias": -2.0, "pbias": -3.0, "nstart": -4.0, "vssa": 42.0}
+
+    # beta-multiplier pair interdigitated, xmn1 in the middle of xmn2's four units
+    nmos = {}
+    for index, kind in enumerate("DBBABBD"):
+        nmos.setdefault(kind, []).append(place(cell, "nmosHV", 3.3 * index, y_n, **unit))
+    xmst3 = place(cell, "nmosHV", 23.5, y_n, w="0.5u", l="1u", ng="1")
+    xmst2 = place(cell, "nmosHV", 26.0, y_n, w="2u", l="1u", ng="1")
+
+    # PMOS mirror: xmp1, xmp2, xmota, xmcomp between dummies
+    pmos = [place(cell, "pmosHV", 3.3 * index, y_p, **unit) for index in range(6)]
+    xmp1, xmp2, xmota, xmcomp = pmos[1:5]
+    xmst1 = place(cell, "pmosHV", 0.0, y_s, w="0.3u", l="40u", ng="1")
+    xrs = place(cell, "rppd", 0.0, y_r, rotation=90, w="1u", l="55u", b="0")
+
+    # wells, thick oxide and ties
+    right = xrs.box[2]
+    rect(cell, "tgo", -4.5, -2.5, right + 0.5, y_s + 1.6)
+    rect(cell, "nwell", -0.62, y_p - 0.62, xmst1.activ[2] + 0.62, y_s + 0.92)
+    rect(cell, "psd", -0.18, y_p - 0.4, pmos[-1].activ[2] + 0.18, y_p + 4.4)
+    rail_n = (-2.2, -1.6)
+    rail_p = (y_p + 4.9, y_p + 5.5)
+    tap(cell, "ptap", -0.5, rail_n[0], right, rail_n[1])
+    tap(cell, "ntap", 0.0, rail_p[0], xmst1.activ[2], rail_p[1])
+    port(cell, "vssa", "m1", -0.48, rail_n[0] + 0.02, right - 0.02, rail_n[1] - 0.02)
+    port(cell, "vdda", "m1", 0.02, rail_p[0] + 0.02, xmst1.activ[2] - 0.02, rail_p[1] - 0.02)
+
+    # sources onto the rails
+    for device in nmos["A"] + [xmst2]:
+        x0, y0, x1, y1 = device.strips[0]
+        rect(cell, "m1", x0, rail_n[1] - 0.05, x1, y1)
+    for device in pmos[1:5]:
+        x0, y0, x1, y1 = device.strips[0]
+        rect(cell, "m1", x0, y0, x1, rail_p[0] + 0.05)
+    x0, y0, x1, y1 = xmst1.strips[1]
+    rect(cell, "m1", x0, rail_p[1] - 0.05, x1, y1)
+    for device in nmos["D"]:
+        dummy(device, "bottom", y_n - 0.5, rail_n[1] - 0.05)
+    for device in (pmos[0], pmos[-1]):
+        dummy(device, "top", y_p + 4.5, rail_p[0] + 0.05)
+
+    # nets: Metal2 along the rows, Metal3 trunks
+    taps = {}
+
+    def join(net, x, y, trunk=False):
+        taps.setdefault((net, y), []).append(x)
+        if trunk:
+            taps[net, y].append(x_trunk[net])
+            via(cell, x_trunk[net], y, "m2", "m3")
+
+    def drain(device, index, net, y):
+        via(cell, centre(device.strips[index]), y, "m1", "m2")
+        join(net, centre(device.strips[index]), y)
+
+    # NMOS row
+    drain(nmos["A"][0], 1, "nbias", y_n + 1.0)
+    for device in nmos["B"]:
+        drain(device, 0, "nsrc", y_n + 2.0)
+        drain(device, 1, "pbias", y_n + 3.0)
+    for device in nmos["A"] + nmos["B"] + [xmst2]:
+        join("nbias", gate_tie(cell, device, "top", y_n + 4.6, to="m2"), y_n + 4.6)
+    for index, y in ((0, y_n + 1.0), (1, y_n + 3.0)):
+        x0, y0, x1, y1 = xmst3.strips[index]
+        rect(cell, "m1", x0, y0, x1, y + 0.15)
+    drain(xmst3, 0, "nbias", y_n + 1.0)
+    drain(xmst3, 1, "pbias", y_n + 3.0)
+    join("nstart", gate_tie(cell, xmst3, "top", y_n + 5.2, to="m2"), y_n + 5.2)
+    x0, y0, x1, y1 = xmst2.strips[1]
+    rect(cell, "m1", x0, y0, x1, y_n + 5.35)
+    drain(xmst2, 1, "nstart", y_n + 5.2)
+    join("nbias", x_trunk["nbias"], y_n + 1.0, True)
+    join("nbias", x_trunk["nbias"], y_n + 4.6, True)
+    join("nsrc", x_trunk["nsrc"], y_n + 2.0, True)
+    join("pbias", x_trunk["pbias"], y_n + 3.0, True)
+    join("nstart", x_trunk["nstart"], y_n + 5.2, True)
+
+    # PMOS row
+    drain(xmp1, 1, "nbias", y_p + 0.8)
+    drain(xmp2, 1, "pbias", y_p + 1.6)
+    for device in (xmp1, xmp2, xmota, xmcomp):
+        join("pbias", gate_tie(cell, device, "bottom", y_p - 0.6, to="m2"), y_p - 0.6)
+    join("nbias", x_trunk["nbias"], y_p + 0.8, True)
+    join("pbias", x_trunk["pbias"], y_p + 1.6, True)
+    join("pbias", x_trunk["pbias"], y_p - 0.6, True)
+    for device, name in ((xmota, "ibota"), (xmcomp, "ibcomp")):
+        x = centre(device.strips[1])
+        via(cell, x, y_p + 2.4, "m1", "m2")
+        port(cell, name, "m2", x - 0.2, y_p + 2.2, x + 0.2, y_p + 2.6)
+
+    # start-up pull-up, its gate on vssa through a trunk at the right
+    drain(xmst1, 0, "nstart", y_s + 0.15)
+    join("nstart", x_trunk["nstart"], y_s + 0.15, True)
+    x_gate = gate_tie(cell, xmst1, "top", y_s + 0.9, x=xmst1.gates[0][2] - 0.3)
+    wire(cell, "m1", [(x_gate, y_s + 0.9), (x_trunk["vssa"], y_s + 0.9)], 0.3)
+    via(cell, x_trunk["vssa"], y_s + 0.9, "m1", "m3")
+    via(cell, x_trunk["vssa"], sum(rail_n) / 2, "m1", "m3")
+
+    # resistor: nsrc at its left end, vssa at its right
+    x0, y0, x1, y1 = xrs.strips[0]
+    via(cell, centre(xrs.strips[0]), (y0 + y1) / 2, "m1", "m2")
+    join("nsrc", centre(xrs.strips[0]), (y0 + y1) / 2, True)
+    x0, y0, x1, y1 = xrs.strips[1]
+    rect(cell, "m1", x0, y0, x1, rail_n[0] + 0.05)
+
+    for (net, y), xs in taps.items():
+        wire(cell, "m2", [(min(xs), y), (max(xs), y)])
+    for net in x_trunk:
+        ys = [y for (name, y) in taps if name == net]
+        if net == "vssa":
+            ys = [sum(rail_n) / 2, y_s + 0.9]
+        wire(cell, "m3", [(x_trunk[net], min(ys)), (x_trunk[net], max(ys))], 0.3)
+    return cell
+
+
 CELLS = {
+    "ps_bias": ps_bias,
     "ps_comp": ps_comp,
     "ps_lsdown": ps_lsdown,
 }
