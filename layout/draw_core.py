@@ -594,10 +594,74 @@ def ps_bias():
     return cell
 
 
+def hv_inverter(cell, x, y_n, y_p, wn, wp, y_gate, to="m1"):
+    """sg13_hv inverter column, NMOS at y_n and PMOS at y_p, with its gate contacted left of the
+    column at height y_gate and its drains joined by one Metal1 line."""
+    n = place(cell, "nmosHV", x, y_n, w=f"{wn}u", l="0.45u", ng="1")
+    p = place(cell, "pmosHV", x + 0.05, y_p, w=f"{wp}u", l="0.4u", ng="1")
+    gate_n, gate_p = n.gates[0], p.gates[0]
+    rect(cell, "poly", gate_p[0], gate_n[3] - 0.01, gate_p[2], gate_p[1] + 0.01)
+    x_gate = x - 0.45
+    rect(cell, "poly", x_gate - 0.15, y_gate - 0.15, gate_p[2], y_gate + 0.15)
+    via(cell, x_gate, y_gate, "poly", to)
+    rect(cell, "m1", n.strips[1][0], n.strips[1][1], n.strips[1][2], p.strips[1][3])
+    return n, p, x_gate
+
+
+def ps_swshare():
+    cell = gdstk.Cell("ps_swshare")
+    top = 7.0
+
+    # transmission gate, vint on the inner diffusions
+    xmn = place(cell, "nmosHV", 0.0, 1.0, w="24u", l="0.45u", ng="4")
+    x_p = 6.6
+    xmp = place(cell, "pmosHV", x_p, 0.0, w="56u", l="0.4u", ng="8")
+    y_gate = top + 0.55
+    gate_tie(cell, xmn, "top", y_gate, -0.6, "m2")
+    gate_tie(cell, xmp, "top", y_gate, x_p - 0.6, "m2")
+
+    y_vint = (top + 1.1, top + 1.6)
+    y_pad = (-0.9, -0.4)
+    for device in (xmn, xmp):
+        for index, (x0, y0, x1, y1) in enumerate(device.strips):
+            if index % 2:
+                rect(cell, "m1", x0, y0, x1, y_vint[1])
+            else:
+                rect(cell, "m1", x0, y_pad[0], x1, y1)
+    port(cell, "vint", "m1", xmn.strips[1][0], y_vint[0], xmp.strips[-2][2], y_vint[1])
+    port(cell, "pad", "m1", xmn.strips[0][0], y_pad[0], xmp.strips[-1][2], y_pad[1])
+
+    # driver of the PMOS gate
+    x_d = -4.5
+    y_rail = (9.2, 9.8)
+    xmi_n, xmi_p, x_en = hv_inverter(cell, x_d, 1.0, 4.6, 2, 4, 3.8, "m2")
+    rect(cell, "m1", xmi_n.strips[0][0], -1.6, xmi_n.strips[0][2], xmi_n.strips[0][3])
+    rect(cell, "m1", xmi_p.strips[0][0], xmi_p.strips[0][1], xmi_p.strips[0][2], y_rail[0] + 0.1)
+    x_enb = (xmi_p.strips[1][0] + xmi_p.strips[1][2]) / 2
+    via(cell, x_enb, 8.3, "m1", "m2")
+    wire(cell, "m2", [(x_enb, 8.3), (x_enb, 10.5), (x_p - 0.6, 10.5), (x_p - 0.6, y_gate)])
+    wire(cell, "m2", [(x_en, 3.8), (-0.6, 3.8), (-0.6, y_gate)])
+    port(cell, "en", "m2", x_en - 0.15, 3.7, x_en + 0.5, 3.9)
+
+    # wells, thick oxide and ties
+    x_ntap = x_p + 7.3
+    rect(cell, "nwell", x_d - 0.95, 3.98, x_d + 1.95, y_rail[1] + 0.65)
+    rect(cell, "nwell", x_p - 0.62, -0.62, x_ntap + 1.25, top + 0.62)
+    rect(cell, "tgo", x_d - 1.6, -2.7, x_ntap + 1.9, 11.1)
+    tap(cell, "ntap", x_d - 0.3, y_rail[0], x_d + 1.3, y_rail[1])
+    tap(cell, "ntap", x_ntap, 0.0, x_ntap + 0.6, top)
+    rect(cell, "m1", x_ntap + 0.02, top - 0.5, x_ntap + 0.58, y_rail[1])
+    port(cell, "vdda", "m1", x_d - 0.3, y_rail[0] + 0.02, x_ntap + 0.58, y_rail[1] - 0.02)
+    tap(cell, "ptap", x_d - 0.3, -2.0, x_ntap + 0.6, -1.4)
+    port(cell, "vssa", "m1", x_d - 0.28, -1.98, x_ntap + 0.58, -1.42)
+    return cell
+
+
 CELLS = {
     "ps_bias": ps_bias,
     "ps_comp": ps_comp,
     "ps_lsdown": ps_lsdown,
+    "ps_swshare": ps_swshare,
 }
 
 
