@@ -657,11 +657,61 @@ def ps_swshare():
     return cell
 
 
+def ps_swdis():
+    cell = gdstk.Cell("ps_swdis")
+    y_p, y_gate = 3.6, 2.75
+    y_tie = (-1.4, -0.8)
+    y_rail = (8.2, 8.8)
+
+    def chain(x, first, second, switch_w, names):
+        """Two inverters driving a two-finger switch, with its drain (the inner diffusion) taken up to a port."""
+        n1, p1, x_in = hv_inverter(cell, x, 0.0, y_p, *first, y_gate)
+        n2, p2, x_mid = hv_inverter(cell, x + 2.6, 0.0, y_p, *second, y_gate)
+        wire(cell, "m1", [(n1.strips[1][0], y_gate), (x_mid, y_gate)])
+        for device in (n1, n2):
+            rect(cell, "m1", device.strips[0][0], y_tie[0] + 0.1, device.strips[0][2], device.strips[0][3])
+        for device in (p1, p2):
+            rect(cell, "m1", device.strips[0][0], device.strips[0][1], device.strips[0][2], y_rail[0] + 0.1)
+        rect(cell, "nwell", x - 0.95, y_p - 0.62, x + 2.6 + 1.95, y_rail[1] + 0.65)
+        tap(cell, "ntap", x - 0.3, y_rail[0], x + 2.6 + 1.3, y_rail[1])
+
+        x_switch = x + 2.6 + 3.35
+        switch = place(cell, "nmosHV", x_switch, 0.0, w=f"{switch_w}u", l="0.45u", ng="2")
+        y_bar = switch.activ[3] + 0.55
+        gate_tie(cell, switch, "top", y_bar, x_switch - 0.6)
+        x_out = (n2.strips[1][0] + n2.strips[1][2]) / 2
+        wire(cell, "m1", [(x_out, y_bar), (x_switch - 0.6, y_bar)])
+        for strip in (switch.strips[0], switch.strips[2]):
+            rect(cell, "m1", strip[0], y_tie[0] + 0.1, strip[2], strip[3])
+        drain = switch.strips[1]
+        rect(cell, "m1", drain[0], drain[1], drain[2], y_bar + 0.8)
+        x_drain = (drain[0] + drain[2]) / 2
+        port(cell, names[0], "m1", x_in - 0.15, y_gate - 0.15, x_in + 0.15, y_gate + 0.15)
+        port(cell, names[1], "m1", x_drain - 0.4, y_bar + 0.75, x_drain + 0.4, y_bar + 1.25)
+        return switch.activ[2]
+
+    # rdis chain and switch, then dis chain and switch
+    right = chain(0.0, (1, 2), (2, 4), 10, ("en_rdis", "rbot"))
+    x_dis = right + 2.1
+    right = chain(x_dis, (1, 2), (1, 2), 4, ("en_dis", "vint"))
+
+    # vdda strap between the two wells, substrate ties, thick oxide
+    for x in (1.8, x_dis + 1.8):
+        via(cell, x, sum(y_rail) / 2, "m1", "m2", nx=3)
+    wire(cell, "m2", [(1.8, sum(y_rail) / 2), (x_dis + 1.8, sum(y_rail) / 2)], 0.3)
+    port(cell, "vdda", "m1", -0.28, y_rail[0] + 0.02, 3.88, y_rail[1] - 0.02)
+    tap(cell, "ptap", -0.3, y_tie[0], right + 0.3, y_tie[1])
+    port(cell, "vssa", "m1", -0.28, y_tie[0] + 0.02, right + 0.28, y_tie[1] - 0.02)
+    rect(cell, "tgo", -1.6, -2.0, right + 0.9, 10.1)
+    return cell
+
+
 CELLS = {
     "ps_bias": ps_bias,
     "ps_comp": ps_comp,
     "ps_lsdown": ps_lsdown,
     "ps_swshare": ps_swshare,
+    "ps_swdis": ps_swdis,
 }
 
 
