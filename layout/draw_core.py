@@ -706,12 +706,45 @@ def ps_swdis():
     return cell
 
 
+def ps_rdis():
+    cell = gdstk.Cell("ps_rdis")
+    pitch = 3.0
+    units = [place(cell, "rhigh", index * pitch, 0.0, w="2u", l="52.83u") for index in range(6)]
+    heads = [sorted(unit.strips, key=lambda box: box[1]) for unit in units]
+    y_tie = (-2.0, -1.4)
+
+    # series string r1 to r4, joined head to head
+    def join(left, right, end):
+        a, b = heads[left][end], heads[right][end]
+        rect(cell, "m1", a[0], a[1], b[2], a[3])
+
+    join(1, 2, 1)
+    join(2, 3, 0)
+    join(3, 4, 1)
+    port(cell, "top", "m1", *heads[1][0])
+    port(cell, "bot", "m1", *heads[4][0])
+
+    # dummies shorted to the substrate
+    for index, side in ((0, -1), (5, 1)):
+        bottom, top = heads[index]
+        x_line = bottom[0] - 1.0 if side < 0 else bottom[2] + 0.7
+        rect(cell, "m1", x_line, y_tie[0] + 0.1, x_line + 0.3, top[3])
+        for head in (bottom, top):
+            rect(cell, "m1", min(head[0], x_line), head[1], max(head[2], x_line + 0.3), head[3])
+
+    x_left, x_right = -1.3, 5 * pitch + 2.0 + 1.3
+    tap(cell, "ptap", x_left, y_tie[0], x_right, y_tie[1])
+    port(cell, "sub", "m1", x_left + 0.02, y_tie[0] + 0.02, x_right - 0.02, y_tie[1] - 0.02)
+    return cell
+
+
 CELLS = {
     "ps_bias": ps_bias,
     "ps_comp": ps_comp,
     "ps_lsdown": ps_lsdown,
     "ps_swshare": ps_swshare,
     "ps_swdis": ps_swdis,
+    "ps_rdis": ps_rdis,
 }
 
 
