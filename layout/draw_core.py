@@ -738,6 +738,34 @@ def ps_rdis():
     return cell
 
 
+def ps_cint():
+    cell = gdstk.Cell("ps_cint")
+    side, gap = 57.68, 3.0
+    pitch = side + gap
+    columns, rows = 4, 2
+    for column in range(columns):
+        for row in range(rows):
+            place(cell, "cmim", column * pitch, row * pitch, w=f"{side}u", l=f"{side}u")
+
+    # one Metal5 bottom plate under the array, with room for the bot port on its left
+    width, height = columns * pitch - gap, rows * pitch - gap
+    rect(cell, "m5", -4.0, -0.6, width + 0.6, height + 0.6)
+    port(cell, "bot", "m5", -3.6, height / 2 - 1.0, -1.6, height / 2 + 1.0)
+
+    # top plates joined by TopMetal1 straps across the gaps
+    inset = 0.49
+    middle = side / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = column * pitch, row * pitch
+            if column + 1 < columns:
+                rect(cell, "topmetal1", x + side - inset - 1, y + middle - 5, x + pitch + inset + 1, y + middle + 5)
+            if row + 1 < rows:
+                rect(cell, "topmetal1", x + middle - 5, y + side - inset - 1, x + middle + 5, y + pitch + inset + 1)
+    port(cell, "top", "topmetal1", pitch - gap / 2 - 1.0, middle - 1.0, pitch - gap / 2 + 1.0, middle + 1.0)
+    return cell
+
+
 CELLS = {
     "ps_bias": ps_bias,
     "ps_comp": ps_comp,
@@ -745,6 +773,7 @@ CELLS = {
     "ps_swshare": ps_swshare,
     "ps_swdis": ps_swdis,
     "ps_rdis": ps_rdis,
+    "ps_cint": ps_cint,
 }
 
 
