@@ -216,6 +216,18 @@ def gate_tie(cell, device, side, y, x=None, to="m1"):
     return x
 
 
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def tie_dummy(cell, device, side, y_pad, y_rail):
+    """Ties a dummy's gates, source and drain to the rail beside it: a gate contact at y_pad and one
+    Metal1 block from the Activ's edge to y_rail."""
+    gate_tie(cell, device, side, y_pad)
+    edge = device.activ[3] if side == "top" else device.activ[1]
+    rect(cell, "m1", device.activ[0] + 0.07, edge, device.activ[2] - 0.07, y_rail)
+
+
 # cells
 def ps_lsdown():
     cell = gdstk.Cell("ps_lsdown")
@@ -268,9 +280,6 @@ def ps_lsdown():
     track = {"in": 1.7, "inb": 2.2, "q": 2.7, "qb": 3.2}
     taps = {name: [] for name in track}
 
-    def centre(box):
-        return (box[0] + box[2]) / 2
-
     def gate(device, side, net, x=None):
         taps[net].append(gate_tie(cell, device, side, track[net], x, "m2"))
 
@@ -302,15 +311,6 @@ def ps_lsdown():
 def ps_comp():
     cell = gdstk.Cell("ps_comp")
     hv_p = dict(l="1u", ng="1")
-
-    def centre(box):
-        return (box[0] + box[2]) / 2
-
-    def dummy(device, side, y_pad, y_rail):
-        """Ties a dummy's gate, source and drain to the rail beside it by one Metal1 block."""
-        gate_tie(cell, device, side, y_pad)
-        edge = device.activ[3] if side == "top" else device.activ[1]
-        rect(cell, "m1", device.activ[0] + 0.07, edge, device.activ[2] - 0.07, y_rail)
 
     # rows, bottom to top: small NMOS, load (two rows), small PMOS, input pair
     y_n, y_l2, y_l1, y_p2, y_p1 = 0.0, 3.6, 12.0, 20.6, 24.7
@@ -375,11 +375,11 @@ def ps_comp():
 
     # dummies
     for unit in load["l2", "D"]:
-        dummy(unit, "top", y_l2 + 6.5, rail_l[0] + 0.05)
+        tie_dummy(cell, unit, "top", y_l2 + 6.5, rail_l[0] + 0.05)
     for unit in load["l1", "D"]:
-        dummy(unit, "bottom", y_l1 - 0.5, rail_l[1] - 0.05)
+        tie_dummy(cell, unit, "bottom", y_l1 - 0.5, rail_l[1] - 0.05)
     for unit in pair["D"]:
-        dummy(unit, "bottom", y_p1 - 0.5, rail_p[1] - 0.05)
+        tie_dummy(cell, unit, "bottom", y_p1 - 0.5, rail_p[1] - 0.05)
 
     # nets: Metal2 along the rows, Metal3 trunks between them
     taps = {}
@@ -470,14 +470,6 @@ def ps_bias():
     cell = gdstk.Cell("ps_bias")
     unit = dict(w="4u", l="2u", ng="1")
 
-    def centre(box):
-        return (box[0] + box[2]) / 2
-
-    def dummy(device, side, y_pad, y_rail):
-        gate_tie(cell, device, side, y_pad)
-        edge = device.activ[3] if side == "top" else device.activ[1]
-        rect(cell, "m1", device.activ[0] + 0.07, edge, device.activ[2] - 0.07, y_rail)
-
     # rows, bottom to top: resistor, NMOS, PMOS, start-up pull-up
     y_r, y_n, y_p, y_s = -4.5, 0.0, 7.5, 13.9
     x_trunk = {"nsrc": -1.0, "nbias": -2.0, "pbias": -3.0, "nstart": -4.0, "vssa": 42.0}
@@ -517,9 +509,9 @@ def ps_bias():
     x0, y0, x1, y1 = xmst1.strips[1]
     rect(cell, "m1", x0, rail_p[1] - 0.05, x1, y1)
     for device in nmos["D"]:
-        dummy(device, "bottom", y_n - 0.5, rail_n[1] - 0.05)
+        tie_dummy(cell, device, "bottom", y_n - 0.5, rail_n[1] - 0.05)
     for device in (pmos[0], pmos[-1]):
-        dummy(device, "top", y_p + 4.5, rail_p[0] + 0.05)
+        tie_dummy(cell, device, "top", y_p + 4.5, rail_p[0] + 0.05)
 
     # nets: Metal2 along the rows, Metal3 trunks
     taps = {}
