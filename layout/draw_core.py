@@ -629,7 +629,7 @@ def ps_swshare():
     xmi_n, xmi_p, x_en = hv_inverter(cell, x_d, 1.0, 4.6, 2, 4, 3.8, "m2")
     rect(cell, "m1", xmi_n.strips[0][0], -1.6, xmi_n.strips[0][2], xmi_n.strips[0][3])
     rect(cell, "m1", xmi_p.strips[0][0], xmi_p.strips[0][1], xmi_p.strips[0][2], y_rail[0] + 0.1)
-    x_enb = (xmi_p.strips[1][0] + xmi_p.strips[1][2]) / 2
+    x_enb = centre(xmi_p.strips[1])
     via(cell, x_enb, 8.3, "m1", "m2")
     wire(cell, "m2", [(x_enb, 8.3), (x_enb, 10.5), (x_p - 0.6, 10.5), (x_p - 0.6, y_gate)])
     wire(cell, "m2", [(x_en, 3.8), (-0.6, 3.8), (-0.6, y_gate)])
@@ -656,7 +656,7 @@ def ps_swdis():
     y_rail = (8.2, 8.8)
 
     def chain(x, first, second, switch_w, names):
-        """Two inverters driving a two-finger switch, with its drain (the inner diffusion) taken up to a port."""
+        """Two inverters driving a two-finger switch, whose drain (the inner diffusion) goes up to a port."""
         n1, p1, x_in = hv_inverter(cell, x, 0.0, y_p, *first, y_gate)
         n2, p2, x_mid = hv_inverter(cell, x + 2.6, 0.0, y_p, *second, y_gate)
         wire(cell, "m1", [(n1.strips[1][0], y_gate), (x_mid, y_gate)])
@@ -671,13 +671,13 @@ def ps_swdis():
         switch = place(cell, "nmosHV", x_switch, 0.0, w=f"{switch_w}u", l="0.45u", ng="2")
         y_bar = switch.activ[3] + 0.55
         gate_tie(cell, switch, "top", y_bar, x_switch - 0.6)
-        x_out = (n2.strips[1][0] + n2.strips[1][2]) / 2
+        x_out = centre(n2.strips[1])
         wire(cell, "m1", [(x_out, y_bar), (x_switch - 0.6, y_bar)])
         for strip in (switch.strips[0], switch.strips[2]):
             rect(cell, "m1", strip[0], y_tie[0] + 0.1, strip[2], strip[3])
         drain = switch.strips[1]
         rect(cell, "m1", drain[0], drain[1], drain[2], y_bar + 0.8)
-        x_drain = (drain[0] + drain[2]) / 2
+        x_drain = centre(drain)
         port(cell, names[0], "m1", x_in - 0.15, y_gate - 0.15, x_in + 0.15, y_gate + 0.15)
         port(cell, names[1], "m1", x_drain - 0.4, y_bar + 0.75, x_drain + 0.4, y_bar + 1.25)
         return switch.activ[2]
