@@ -191,8 +191,9 @@ def check_file(path, layers):
         count = f"{len(violations)} violations, " if violations else ""
         print(f"{where} LU.b {state}: {count}{summary} (max {LU_B:g} um)")
         for box, distance in violations:
-            found = "no tie" if distance is None else f"{distance:.3f} um"
-            print(f"  LU.b {box_text(box, dbu)} N+ {found} from a substrate tie")
+            found = "with no substrate tie in the cell" if distance is None else \
+                f"{distance:.3f} um from a substrate tie"
+            print(f"  LU.b {box_text(box, dbu)} N+ {found}")
         clean = clean and not violations
 
         violations = check_space(layout, cell, layers)

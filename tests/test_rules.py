@@ -105,3 +105,16 @@ def test_empty_file(tmp_path):
 def test_no_arguments():
     code, _ = check()
     assert code != 0
+
+
+def test_drawn_core(tmp_path):
+    sys.path.insert(0, str(ROOT / "layout"))
+    import draw_core
+
+    draw_core.OUT = str(tmp_path)
+    draw_core.main([])
+    files = sorted(tmp_path.glob("*.gds"))
+    assert len(files) == len(draw_core.CELLS) == 7
+    code, log = check(*files)
+    assert code == 0, log
+    assert log.count(" pass: ") == 14, log
