@@ -83,3 +83,17 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
     and the buffer's ammeters taken out.
   The row stays pending with the figures of the other corners. Leaving the diode out would change the
   kit's cell, so it was not done.
+
+## Drawn core
+
+- **The core cdelay bench gave no delay at ss_cold.** Its first transient ended at 8.5 us, but at
+  -40 C with wcs passives Vint crosses Vref at 11.1 us (7.3 us at tt). The bench now runs 14 us.
+- **pSD.b in the comparator's input pair.** The pmosHV PCell draws pSD 0.18 um beyond its Activ, so
+  units 0.6 um apart left pSD gaps of 0.24 um against 0.31 um. One pSD rectangle now covers each row
+  of PMOS units (ps_comp and ps_bias).
+- **M1.b at the end of the comparator's vdda rail.** The last source strip of xmpt ended 0.02 um past
+  the rail's Metal1, which left a notch. The rail's tie now runs 0.5 um past the last device.
+- **M2.d on the bias outputs.** The ibota and ibcomp ports sat on bare 0.3 um via pads (0.09 um2
+  against 0.144 um2). Their pads are 0.4 um square.
+- **TGO.a at the end of the bias cell's substrate rail.** The ptap ran to the edge of the thick-oxide
+  marker. The marker now reaches 0.5 um past it.
