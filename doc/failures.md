@@ -97,3 +97,7 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   against 0.144 um2). Their pads are 0.4 um square.
 - **TGO.a at the end of the bias cell's substrate rail.** The ptap ran to the edge of the thick-oxide
   marker. The marker now reaches 0.5 um past it.
+- **The share switch's PMOS well was not on vdda.** In the first ps_swshare, the Metal1 that carries
+  the ntap column up to the vdda rail started at the top of the Activ, 0.02 um above the end of the
+  tap's own Metal1. DRC gave M1.b there and LVS found the well of xmp as a net of its own. The riser
+  now overlaps the tap's Metal1 by 0.5 um (`signoff run signoff/pocketsense_core.toml --only drc,lvs`).
