@@ -12,8 +12,8 @@ LAYER_MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 LU_B = 20.0
 
-# (rule, metal, wide line, parallel run, space), all in um; a rule applies to lines wider than
-# the width and runs longer than the run
+# (rule, metal, width, run, space) in um. A rule applies beside lines wider than its width, over
+# parallel runs longer than its run.
 SPACE_RULES = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.6)]
 for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
     SPACE_RULES += [("Mn.e", metal, 0.39, 1.0, 0.24), ("Mn.f", metal, 10.0, 10.0, 0.6)]
