@@ -5,9 +5,9 @@ vdda vdda 0 {vdd}
 vsense vdda vdda_comp 0
 vddd vddd 0 {vddd}
 
-* bias, with the OTA's receiving diode on ibota
+* bias, with ibota near the 1 V of the OTA's receiving diode
 xbias vdda 0 ibota ibcomp ps_bias
-xdota ibota ibota 0 0 sg13_hv_nmos w=2u l=2u
+rdota ibota 0 100k
 
 * Vref from the 1.2 V reference: 0.4 V behind 20 kohm, like the string tap
 vref12 ref12 0 1.2

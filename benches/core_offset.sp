@@ -1,10 +1,12 @@
 * core_offset: input offset of the drawn comparator under mismatch
 
-* supplies and bias
+* supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+
+* bias, with ibota near the 1 V of the OTA's receiving diode
 xbias vdda 0 ibota ibcomp ps_bias
-xdota ibota ibota 0 0 sg13_hv_nmos w=2u l=2u
+rdota ibota 0 100k
 
 * Vref from the 1.2 V reference: 0.4 V behind 20 kohm, like the string tap
 vref12 ref12 0 1.2
