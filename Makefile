@@ -7,7 +7,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout convert test signoff clean
+.PHONY: all rtl layout rules convert crossings test signoff clean
 
 all: rtl
 
@@ -23,10 +23,24 @@ layout: $(CORE_GDS)
 $(CORE_GDS) &: layout/draw_core.py
 	python3 layout/draw_core.py
 
+rules: layout
+	python3 layout/check_rules.py $(CORE_GDS)
+
 convert: rtl
 	signoff sim signoff/pocketsense.toml conv --corner tt
 
-test: rtl layout
+# Range crossings, outside CI: each block's shortest bench, then the channel at the first crossing
+CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
+CROSSING_BENCHES := pm charge cdelay startup powerup switches offset
+
+crossings: rtl layout
+	mkdir -p $(BUILD)/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 -j 4 \
+		--out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
+	signoff sim crossings/crossings.toml conv tmode --corner ff_hot_low --samples 0 -j 2 \
+		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log
+
+test: rtl rules
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
