@@ -40,12 +40,15 @@ let iq = -1
 let vset = -1
 let v600 = -1
 let ipk = -1
+let vpk = 10
 meas tran iq avg i(vsup_ota) from=0.5u to=0.95u
 meas tran vset find v(vcp) at=3.9u
 meas tran v600 find v(elec) at=1.6u
 meas tran ipk max i(vout) from=1u to=2u
+meas tran vpk max v(vcp) from=1u to=3.9u
 let iq_ota_ma = iq*1e3
 let i_peak_ma = ipk*1e3
+let over_mv = (vpk - vset)*1e3
 let err_mv = abs(v600 - vset)*1e3
 if vset < 1
   let err_mv = 1e3
@@ -57,5 +60,6 @@ echo "iq_ota_ma = $&iq_ota_ma"
 echo "vcp_v = $&vset"
 echo "i_peak_ma = $&i_peak_ma"
 echo "err_mv = $&err_mv"
+echo "over_mv = $&over_mv"
 .endc
 .end

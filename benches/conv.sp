@@ -52,6 +52,7 @@ tran 2n $&tstop_cs 0 5n
 let th = vddd_cs / 2
 
 * conversion edges: B is the counted 70 pF one, D the counted 72 pF one
+meas tran tdone_a when v(done)=th rise=1
 meas tran tc_b when v(phc)=th rise=2
 meas tran tcf_b when v(phc)=th fall=2
 meas tran tr_b when v(phr)=th rise=2
@@ -84,20 +85,22 @@ let flags = (err_b gt th) + (ovf_b gt th) + (err_d gt th) + (ovf_d gt th)
 
 * conversion time and power of the counted 70 pF conversion
 let t_conv = (tdone_b - tc_b) * 1e6
+
+* start to done as a host sees it: conversion B starts on the first done, through the same
+* synchroniser as the start pin
+let t_start_done = (tdone_b - tdone_a) * 1e6
 let ptot = -(vdd_cs * i(vdda) + vddd_cs * i(vddd))
 meas tran pavg avg ptot from=$&tc_b to=$&tdone_b
 let power = pavg * 1e3
 
-* charge residual, and Vref settling against its value 200 ns before the comparator trips
-* The end of the count is no reference for Vref: the comparator kicks it 4 mV at the trip, and the
-* dis switch emptying Cint pulls it 12 mV through the comparator's tail.
+* charge residual, and Vref where Vint crosses it against its value when discharge starts
+* The crossing is the Vref that sets the count. The comparator's kick at the trip comes later.
 let residual = v(xafe.vcp) - v(elec)
 meas tran res_b find residual at=$&tcf_b
 meas tran res_d find residual at=$&tcf_d
 meas tran vref_start find v(xafe.vref) at=$&tr_b
 meas tran tx_b when v(xafe.vint)=v(xafe.vref) fall=1 td=$&tr_b
-let tsettled = tx_b - 200n
-meas tran vref_end find v(xafe.vref) at=$&tsettled
+meas tran vref_end find v(xafe.vref) at=$&tx_b
 let res_b_mv = res_b * 1e3
 let res_d_mv = res_d * 1e3
 let vref_settle = abs(vref_start - vref_end) * 1e3
@@ -107,6 +110,7 @@ echo "count70 = $&count_b"
 echo "count72 = $&count_d"
 echo "count_delta = $&delta"
 echo "t_conv_us = $&t_conv"
+echo "t_start_done_us = $&t_start_done"
 echo "power_mw = $&power"
 echo "charge_res70_mv = $&res_b_mv"
 echo "charge_res72_mv = $&res_d_mv"

@@ -1,6 +1,6 @@
 * pm: buffer loop gain by Tian's double injection at the fb tap
 
-.param cload=2p rser=0
+.param cload=2p rser=0 iload=0
 .param ac_v=1 ac_i=0
 * Electrode part of cload, behind rser. At 2p all of cload is the pad node.
 .param celec={max(cload-2p, 1f)}
@@ -26,6 +26,9 @@ celec elec 0 {celec}
 
 * comparator gate on vref
 ccomp vref 0 0.2p
+
+* DC current sourced into the electrode
+iload vcp 0 {iload}
 
 .control
 op

@@ -1,4 +1,4 @@
-* ps_ota: load-compensated folded-cascode buffer with sourcing boost
+* ps_ota: load-compensated folded-cascode buffer with an integrating sourcing boost
 .subckt ps_ota vdda vssa inp inn ib out
 
 * Sizes come from sizing/size_ota.py at ss_cold, where ps_bias gives 7.47 uA a unit.
@@ -28,11 +28,55 @@ xncr out vcn foldr vssa sg13_hv_nmos w=36u l=0.5u ng=9   $ matches xncl
 xnsl foldl mir vssa vssa sg13_hv_nmos w=90u l=0.5u ng=9  $ gm/ID 10.5, short to keep the mirror pole high
 xnsr foldr mir vssa vssa sg13_hv_nmos w=90u l=0.5u ng=9  $ matches xnsl
 
+* fold clamps
+* Without them foldr runs up to the tail while the buffer slews, and the loop takes
+* 8 ns to come back, which overshot vcp by 0.2 V at the end of every charge.
+xnclr foldr foldr vssa vssa sg13_hv_nmos w=80u l=0.5u ng=4  $ off below 0.5 V, holds foldr near 1 V at the full tail
+xncll foldl foldl vssa vssa sg13_hv_nmos w=80u l=0.5u ng=4  $ matches xnclr on foldl
+
 * sourcing boost
-* While the buffer sources more than the cascode current, xncr cuts off and foldr
-* rises toward the tail. xndet then pulls the boost diode, and xpbo sources up to
-* a few mA into out. In regulation foldr sits near 0.3 V, so the boost is off.
-xndet boost foldr vssa vssa sg13_hv_nmos w=2u l=0.5u    $ about 0.3 mA with foldr at the tail
-xpbd boost boost vdda vdda sg13_hv_pmos w=4u l=0.5u     $ boost mirror input
-xpbo out boost vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2 $ 1:10, 1.8 mA or more sourced at 1 V out
+* xpbo carries the DC current that vcp sources. It is set by an integrator that
+* drives the right NMOS cascode current back to the left one, so the folded cascode
+* itself stays in regulation at every output current and the boost adds only a
+* low-frequency zero to the loop. Two offset pairs act only on large errors.
+
+* level shift of the fold nodes
+xpsls sl_hi pref vdda vdda sg13_hv_pmos w=16u l=1u  $ one unit
+xrsl sl_hi sl vssa rppd w=1u l=47u                   $ 12 kohm, 0.12 V offset for the fast pairs
+xpsl vssa foldl sl vdda sg13_hv_pmos w=16u l=1u
+xpsrs sr_hi pref vdda vdda sg13_hv_pmos w=16u l=1u  $ matches xpsls
+xrsr sr_hi sr vssa rppd w=1u l=47u                   $ matches xrsl
+xpsr vssa foldr sr vdda sg13_hv_pmos w=16u l=1u
+
+* integrating detector
+* The pair is degenerated to about 12 uS so that the integrator's zero stays near
+* 1 MHz, well under the loop crossover, at every boost current.
+xpdtl dsl pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2  $ two units
+xpdtr dsr pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2  $ two units
+xrdeg dsl dsr vssa rhigh w=1u l=60u                    $ about 80 kohm
+xpdl det sl dsl vdda sg13_hv_pmos w=16u l=1u
+xpdr dr sr dsr vdda sg13_hv_pmos w=16u l=1u
+xndd dr dr vssa vssa sg13_hv_nmos w=16u l=1u
+xndo det dr vssa vssa sg13_hv_nmos w=16u l=1u
+xrz det dz vssa rppd w=1u l=8u                         $ about 2 kohm, a small proportional step
+xcint dz vssa cap_cmim w=40u l=40u                     $ 2.4 pF
+
+* release pair, on when foldr falls 0.12 V under foldl
+* Wide devices keep it in weak inversion, so it leaks less than 3 uA at ss_hot.
+xprt rt pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2  $ two units
+xprl vssa sl rt vdda sg13_hv_pmos w=64u l=1u ng=4
+xprr rel sr_hi rt vdda sg13_hv_pmos w=64u l=1u ng=4
+xnrd rel rel vssa vssa sg13_hv_nmos w=4u l=1u
+xnro det rel vssa vssa sg13_hv_nmos w=8u l=1u ng=2   $ pulls det down at twice the pair current
+
+* turn-on pair, on when foldr rises 0.12 V over foldl
+xpot ot pref vdda vdda sg13_hv_pmos w=4u l=1u        $ a quarter unit, a gentle start
+xpol det sl_hi ot vdda sg13_hv_pmos w=64u l=1u ng=4
+xpor vssa sr ot vdda sg13_hv_pmos w=64u l=1u ng=4
+
+* boost output
+xnb pbd det nbs vssa sg13_hv_nmos w=20u l=0.5u
+xrn nbs vssa vssa rppd w=1u l=8u                     $ about 2 kohm, bounds the boost gain and keeps 3 mA in reach
+xpbd pbd pbd vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2
+xpbo out pbd vdda vdda sg13_hv_pmos w=400u l=0.5u ng=20 $ 1:10 of xpbd, 2 mA DC with 0.4 V to spare at ss_cold
 .ends ps_ota
