@@ -20,7 +20,14 @@ GMID_NCASC = 15.0
 GMID_PCASC = 10.0
 GMID_SINK = 10.5
 BOOST_RATIO = 10
-DETECTOR_W = 2.0
+
+# sourcing boost: integrating detector, boost driver and the load floor on vcp
+R_DEG = 80e3            # rhigh between the detector sources
+I_DET_SIDE = 2          # units in each detector tail
+R_BOOST = 2.1e3         # rppd in the driver's source
+C_INT = 2.4e-12
+C_FLOOR = 10e-12        # cap_cmim on vcp in ps_refdiv
+BOOST_DC = [0.08e-3, 2.0e-3]  # string current alone, and the largest DC load
 
 LOADS_PF = [2, 22, 47, 72]
 RSER = [0, 500]
@@ -74,18 +81,19 @@ def device(table, current, gmid, finger):
     }
 
 
-def phase_margin(gm, rout, c_out, poles, cload, rser):
+def phase_margin(gm, rout, c_out, poles, cload, rser, f_zero=0.0, c_floor=0.0):
     freq = np.logspace(4, 10, 3000)
     s = 2j * np.pi * freq
-    z_pad = 1 / (s * (C_PAD + c_out))
+    z_pad = 1 / (s * (C_PAD + c_floor + c_out))
     if cload > C_PAD:
         z_elec = rser + 1 / (s * (cload - C_PAD))
         z_load = 1 / (1 / z_pad + 1 / z_elec + 1 / rout)
     else:
-        z_load = 1 / (s * (cload + c_out) + 1 / rout)
+        z_load = 1 / (s * (cload + c_floor + c_out) + 1 / rout)
     fold, top, mirror = (2 * np.pi * p for p in poles)
     direct = 1 / ((1 + s / fold) * (1 + s / top))
     loop = BETA * gm * z_load * direct * (1 + 1 / (1 + s / mirror)) / 2
+    loop = loop * (1 + 2 * np.pi * f_zero / s)
     mag = np.abs(loop)
     cross = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0][0]
     phase = np.degrees(np.unwrap(np.angle(loop)))[cross]
@@ -152,10 +160,33 @@ def main():
         raise SystemExit("no cascode current up to 24 units holds the phase margin")
     top_units, ncasc, pcasc, sink, poles, c_fb, c_comp, rout, margins = best
 
-    # sourcing boost, detector gate near the tail node while slewing
-    det = curve(nmos, "ss_cold", 0.5, 1.5)
-    i_det = float(np.interp(1.8, det["vgs"], det["id_w_ua_um"])) * DETECTOR_W * 1e-6
-    i_boost = BOOST_RATIO * i_det
+    # sourcing boost
+    # The detector compares foldr with foldl through equal source followers, so its
+    # transconductance is the degenerated pair's. The driver's gm is bounded by R_BOOST.
+    p_det = curve(pmos, "ss_cold", 1.0, 0.5)
+    n_drv = curve(nmos, "ss_cold", 0.5, 1.5)
+    i_det = I_DET_SIDE * I_UNIT
+    gm_det = at_density(p_det, i_det * 1e6 / 16.0, "gm_id") * i_det
+    g_det = 1 / (1 / gm_det + R_DEG / 2)
+    boost = []
+    for i_dc in BOOST_DC:
+        i_drv = i_dc / BOOST_RATIO
+        gm_drv = at_density(n_drv, i_drv * 1e6 / 20.0, "gm_id") * i_drv
+        g_boost = BOOST_RATIO * gm_drv / (1 + gm_drv * R_BOOST)
+        f_zero = g_det * g_boost / (2 * np.pi * ncasc["gm"] * C_INT)
+        boost.append((i_dc, g_boost, f_zero))
+    p_out = curve(pmos, "ss_cold", 0.5, 1.5)
+    vsg_out = float(np.interp(2e-3 * 1e6 / 400.0, p_out["id_w_ua_um"], p_out["vgs"]))
+
+    # margins with the load floor and the boost at its fastest
+    # The bench gives 6 to 20 deg more at 47 and 72 pF, since the source followers and the
+    # driver's body effect put the real zero lower than this estimate.
+    f_zero = max(f for _, _, f in boost)
+    margins = []
+    for cload in LOADS_PF:
+        for rser in RSER:
+            margins.append((*phase_margin(gm, rout, c_out, poles, cload * 1e-12, rser, f_zero, C_FLOOR),
+                            cload, rser))
 
     print("ps_ota at ss_cold, unit current %.2f uA" % (I_UNIT * 1e6))
     print(f"  tail        {tail_units} units, w={tail_units * UNIT_PMOS_W:.0f}u l=1u, {2 * i_side * 1e6:.0f} uA")
@@ -164,7 +195,10 @@ def main():
     print(f"  pmos casc   w={pcasc['w']:.0f}u l=0.5u ng={pcasc['ng']}")
     print(f"  nmos casc   w={ncasc['w']:.0f}u l=0.5u ng={ncasc['ng']}")
     print(f"  sinks       w={sink['w']:.0f}u l=0.5u ng={sink['ng']}, {sink['id'] * 1e6:.0f} uA")
-    print(f"  boost       detector w={DETECTOR_W:.0f}u l=0.5u, mirror 1:{BOOST_RATIO}, about {i_boost * 1e3:.1f} mA")
+    print(f"  detector    {g_det * 1e6:.1f} uS after degeneration ({gm_det * 1e3:.2f} mS bare)")
+    for i_dc, g_boost, f_zero in boost:
+        print(f"  boost       {i_dc * 1e3:.2f} mA DC: {g_boost * 1e3:.2f} mS from det, integrator zero {f_zero / 1e6:.2f} MHz")
+    print(f"  boost out   vsg {vsg_out:.2f} V at 2 mA, {3.0 - 2.0 - (vsg_out - 0.7):.2f} V to spare at 3.0 V")
     print(f"  fb node     {c_fb * 1e12:.2f} pF, compensation {c_comp * 1e12:.2f} pF"
           f" (cap_cmim {math.sqrt(c_comp / 1.5e-3) * 1e6:.1f}u square)")
     print("  poles       fold %.0f MHz, top %.0f MHz, mirror %.0f MHz" % tuple(p / 1e6 for p in poles))
