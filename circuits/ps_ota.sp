@@ -58,7 +58,7 @@ xpdl det sl dsl vdda sg13_hv_pmos w=16u l=1u
 xpdr dr sr dsr vdda sg13_hv_pmos w=16u l=1u
 xndd dr dr vssa vssa sg13_hv_nmos w=16u l=1u
 xndo det dr vssa vssa sg13_hv_nmos w=16u l=1u
-xrz det dz vssa rppd w=1u l=8u                         $ about 2 kohm, a small proportional step
+xrz det dz vssa rppd w=1u l=32u                        $ about 8 kohm, so the fast pairs step det at once
 xcint dz vssa cap_cmim w=40u l=40u                     $ 2.4 pF
 
 * release pair, on when foldr falls 0.12 V under foldl
@@ -68,6 +68,17 @@ xprl vssa sl rt vdda sg13_hv_pmos w=64u l=1u ng=4
 xprr rel sr_hi rt vdda sg13_hv_pmos w=64u l=1u ng=4
 xnrd rel rel vssa vssa sg13_hv_nmos w=4u l=1u
 xnro det rel vssa vssa sg13_hv_nmos w=8u l=1u ng=2   $ pulls det down at twice the pair current
+
+* overshoot pair, on when fb rises about 15 mV over the reference
+* At ss_cold foldr can fall only 0.11 V under foldl, too little for the release pair,
+* so vcp itself is watched. The bleed takes 65 % of the tail, more than the balanced
+* pair gives, so the mirror stays off in small signal.
+xpat at pref vdda vdda sg13_hv_pmos w=96u l=1u ng=6   $ six units
+xpa1 arel inp at vdda sg13_hv_pmos w=16u l=1u
+xpa2 vssa inn at vdda sg13_hv_pmos w=16u l=1u
+xnard arel arel vssa vssa sg13_hv_nmos w=4u l=1u
+xnabl arel ib vssa vssa sg13_hv_nmos w=15.6u l=1u     $ 3.9 NMOS units, the bleed
+xnaro det arel vssa vssa sg13_hv_nmos w=32u l=1u ng=8 $ eight times the pair's excess
 
 * turn-on pair, on when foldr rises 0.12 V over foldl
 xpot ot pref vdda vdda sg13_hv_pmos w=4u l=1u        $ a quarter unit, a gentle start
