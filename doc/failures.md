@@ -83,3 +83,56 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
     and the buffer's ammeters taken out.
   The row stays pending with the figures of the other corners. Leaving the diode out would change the
   kit's cell, so it was not done.
+
+## Buffer sourcing path
+
+- **Vcp and the pad rang at about 300 MHz for 100 ns at every charge edge.** The old sourcing
+  boost (a detector on foldr driving a 1:10 PMOS mirror) only woke up once the right NMOS
+  cascode had cut off, and then closed a fast loop of its own through the high-impedance foldr
+  node. With a DC current drawn from vcp (pm, 72 pF behind 500 ohm) the margin was -3 deg at
+  0.2 mA and -54 to -58 deg at 1 and 2 mA (scratch copy of pm, tt). The boost now integrates:
+  a degenerated detector compares foldr with foldl and sets the boost current on a 2.4 pF
+  capacitor, so the folded cascode stays in regulation at every DC current and the boost adds
+  only a zero near 1 MHz. pm with 0.2 to 2 mA gives 62.0 to 100 deg over the four corners
+  (`signoff sim ... pm`, schematic), and vcp makes one dip and one hump at each charge edge.
+- **Margin was 31 deg with the charge switch open.** vcp then carries less than 1 pF and the
+  loop crossed over near 500 MHz. ps_refdiv now holds 10 pF of cap_cmim on vcp: pmopen gives
+  77.2 to 80.5 deg at the four corners (schematic).
+- **The integrating boost overshot vcp by 0.25 to 0.55 V at the end of the charge.** While the
+  buffer slews, foldr runs up to the tail, and the loop needed about 8 ns to come back after
+  vcp passed 2.0 V, while the boost kept rising. Attempts, on the charge bench (scratch copies,
+  schematic):
+  - Attempt 1: a quarter-unit turn-on pair, a larger integrating capacitor and a lower boost
+    limit. Overshoot 150 to 290 mV, and a 5.6 pF capacitor broke the 2 mV row at ss_cold.
+  - Attempt 2: diode clamps on foldl and foldr (80 um, off below 0.5 V). The loop recovers at
+    once: 36 mV at tt and 33 mV at ss_cold with the first detector, but its release pair then
+    leaked enough at ss_hot to hold the boost off at rest.
+  - Attempt 3: release offset set to 0.12 V and its mirror halved for ss_hot. 97.5 mV at tt,
+    92 mV at ff_cold and 150 mV at ss_cold, where foldr can fall only 0.11 V under foldl and
+    the release never fires. A 2.5 uA bleed on the release mirror or a 0.08 V offset gave
+    112 to 152 mV at ss_cold.
+  - Fix: a pair on fb against the reference, whose mirror is held off by a bleed of 65 % of its
+    tail, pulls the integrator down once fb is about 15 mV high, and the proportional resistor
+    was raised to 8 kohm so that this pull steps the boost at once. Overshoot 68.2, 84.7 and
+    59.6 mV at tt, ss_cold and ff_cold (`signoff sim ... charge`, schematic).
+- **The boost integrator first sat at its lower rail.** The detector's NMOS mirror (2 um by
+  2 um) ran in triode at the integrator's rest voltage, which is a current offset of about
+  1 uA, or 80 mV at the degenerated detector's input. A 16 um by 1 um mirror fixed it.
+
+## Vref at the crossing
+
+- **Vref fell 0.66 mV between the start of discharge and the crossing at tt.** The comparator's
+  input pair loads the tap as it comes to balance (the earlier note under "Vref settling"
+  read it 200 ns before the trip to avoid this). conv now reads Vref at the crossing itself.
+  The string was cut from 100 to 25 kohm, which quarters the tap resistance; the 80 uA it
+  draws is carried by the buffer's boost. conv gives 0.17 mV at tt and 0.14 mV at ss_cold
+  (`signoff sim ... conv`, schematic).
+
+## Charge bench at 125 C, with the new buffer
+
+- **The stall at ss_hot remains.** The transient still stops 1.96 ns after charge is asserted,
+  with the pad at 0.18 V, vcp moved by under 10 mV and the buffer's current unchanged, so it
+  starts before the buffer has responded and is not caused by the ringing. With conv's
+  options (reltol 1e-3, rshunt 1e12, abstol 1e-10, chgtol 1e-13) the run passes the edge but
+  creeps at femtosecond steps and had reached 1.0025 us after 24 minutes. The row stays
+  without a result at ss_hot.
