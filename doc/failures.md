@@ -125,8 +125,18 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   input pair loads the tap as it comes to balance (the earlier note under "Vref settling"
   read it 200 ns before the trip to avoid this). conv now reads Vref at the crossing itself.
   The string was cut from 100 to 25 kohm, which quarters the tap resistance; the 80 uA it
-  draws is carried by the buffer's boost. conv gives 0.17 mV at tt and 0.14 mV at ss_cold
-  (`signoff sim ... conv`, schematic).
+  draws is carried by the buffer's boost. conv gives 0.17, 0.14, 0.09 and 0.235 mV at tt,
+  ss_cold, ss_hot and ff_cold (`signoff sim ... conv`, schematic), so ff_cold still misses the
+  0.2 mV row. A waveform of that run shows two parts: Vref falls 0.11 mV within 200 ns of the
+  rdis switch closing and creeps back by 0.05 mV over 5 us, and then falls 0.19 mV in the last
+  50 ns before the crossing. Vcp rises by as much as Vref falls, so both are currents drawn
+  from the tap. Attempts at ff_cold (scratch copies of conv, schematic):
+  - Attempt 1: the 25 kohm string above, 0.235 mV.
+  - Attempt 2: 20 pF of cap_cmim on vref with the 25 kohm string, 0.495 mV. The tap then
+    settles with 66 ns after each charge and no longer reaches its final value by the start of
+    discharge. The margins held (61.6 deg worst at ff_cold).
+  - Attempt 3: a 12.5 kohm string. The boost's rest current doubles, its integrator zero rises,
+    and pm fell to 53.3 deg at tt (72 pF, rser 0), so conv was not run.
 
 ## Charge bench at 125 C, with the new buffer
 
