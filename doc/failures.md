@@ -146,3 +146,14 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   options (reltol 1e-3, rshunt 1e12, abstol 1e-10, chgtol 1e-13) the run passes the edge but
   creeps at femtosecond steps and had reached 1.0025 us after 24 minutes. The row stays
   without a result at ss_hot.
+
+## Buffer under mismatch
+
+- **The sourcing margin misses 55 deg in one of 8 mismatch samples.** pm at tt, 72 pF behind
+  500 ohm with 2 mA drawn, gives 53.9 to 66.5 deg over the 8 samples (54.0 in sample 3, 55.5 in
+  sample 4; `signoff sim ... pm --samples 8`, schematic). The boost's rest current and the
+  overshoot pair's bleed move with matching, and at 2 mA the integrator's zero sits highest.
+  With no series resistance and 2 mA drawn, which no conversion passes through, the margin is
+  19 to 30 deg. No attempt has been made yet.
+- **One charge mismatch sample did not finish.** Sample 1 of `charge --samples 8` at tt was
+  still running after 30 minutes. The other seven give 62.6 to 67.9 mV of overshoot.
