@@ -150,7 +150,7 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
 ## Buffer under mismatch
 
 - **The sourcing margin misses 55 deg in one of 8 mismatch samples.** pm at tt, 72 pF behind
-  500 ohm with 2 mA drawn, gives 53.9 to 66.5 deg over the 8 samples (54.0 in sample 3, 55.5 in
+  500 ohm with 2 mA drawn, gives 53.9 to 66.5 deg over the 8 samples (53.9 in sample 3, 55.5 in
   sample 4; `signoff sim ... pm --samples 8`, schematic). The boost's rest current and the
   overshoot pair's bleed move with matching, and at 2 mA the integrator's zero sits highest.
   With no series resistance and 2 mA drawn, which no conversion passes through, the margin is
