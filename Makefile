@@ -1,4 +1,6 @@
 # pocketsense: build and test
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 BUILD := build
 RTL := rtl/ps_core.sv
 COSIM := $(BUILD)/rtl/ps_core_cosim
@@ -31,11 +33,11 @@ convert: rtl
 
 # Range crossings, outside CI: each block's shortest bench, then the channel at the first crossing
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
-CROSSING_BENCHES := pm charge cdelay startup powerup switches offset
+CROSSING_BENCHES := pm pmopen charge cdelay startup powerup switches offset
 
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 -j 4 \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j 3 \
 		--out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
 	signoff sim crossings/crossings.toml conv tmode --corner ff_hot_low --samples 0 -j 2 \
 		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log

@@ -3,8 +3,9 @@ Design review of the channel plan
 
 The plan was reviewed against the specification and the locked limits before any circuit was
 drawn up. Each finding below is a failing case worked by hand from the kit's device parameters,
-with the fix that went into the first circuit and the bench or row that covers it. The last two
-rows come from a second reading of the plan.
+with the fix that went into the first circuit and the bench or row that covers it. S1 and S2
+come from a second reading of the plan, and R9 to R13 from a reading of the first cut with its
+waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +87,39 @@ rows come from a second reading of the plan.
      - start passes two synchroniser flops before the edge detector; start must stay high and
        low for at least 3 clock cycles each.
      - tests/test_core.py (start at every phase of the clock, including on the edge)
+   * - R9
+     - charge at tt and ss_cold, conv at tt: vcp and the pad ring at about 300 MHz between 1.4 and
+       2.4 V for 100 ns at each charge edge. With 0.5 to 2 mA drawn from vcp the margin is -51
+       to -60 deg, because the sourcing boost closes a fast loop of its own once the folded
+       cascode leaves regulation.
+     - blocking
+     - the boost integrates the fold error on 2.4 pF, so the folded cascode stays in regulation
+       at every DC current and the boost adds only a zero near 1 MHz; clamps on the fold nodes
+       and a pair on fb hold the overshoot at the end of the charge.
+     - own rows buffer_pm_sourcing (0.2 to 2 mA, every corner), buffer_pm_sourcing_mismatch
+       (8 samples, one misses, pending) and charge_overshoot (100 mV); vcharge_settle and
+       charge_slew_current (ss_hot still stalls, pending)
+   * - R10
+     - the pm probe with the real charge switch held open, the buffer's state through share,
+       discharge and idle: 30.6 to 32.4 deg, crossing over near 500 MHz.
+     - major
+     - 10 pF of cap_cmim on vcp in ps_refdiv.
+     - own row buffer_pm_switch_open (pmopen bench, every corner)
+   * - R11
+     - the drawn core's configuration with schematic cells in its bench fails comparator_delay
+       with "has no layout yet" for each of them.
+     - major
+     - the drawn core is ps_bias, ps_comp, ps_lsdown, ps_swshare, ps_swdis, ps_rdis and ps_cint,
+       and its cdelay bench holds only these with bench sources and a kit cell.
+     - `signoff run signoff/pocketsense_core.toml` (DRC, LVS, comparator_delay extracted)
+   * - R12
+     - conv's conversion time runs from the start of charge, while a host sees start to done.
+     - minor
+     - conv also prints t_start_done_us.
+     - conv (printed at every corner)
+   * - R13
+     - conv at tt: Vref is read 200 ns before the trip, but falls 0.66 mV more by the crossing
+       as the comparator's inputs come to balance.
+     - minor
+     - vref_settle is read at the crossing; the string is cut to 25 kohm.
+     - vref_settle at every corner (ff_cold misses at 0.235 mV, pending with three attempts)

@@ -229,6 +229,23 @@ def tie_dummy(cell, device, side, y_pad, y_rail):
 
 
 # cells
+class Nets:
+    """Metal2 runs along the rows, each joined to its net's Metal3 trunk at a fixed x."""
+
+    def __init__(self, cell, trunks):
+        self.cell, self.trunks, self.taps = cell, trunks, {}
+
+    def join(self, net, x, y, trunk=False):
+        self.taps.setdefault((net, y), []).append(x)
+        if trunk:
+            self.taps[net, y].append(self.trunks[net])
+            via(self.cell, self.trunks[net], y, "m2", "m3")
+
+    def drain(self, device, index, net, y):
+        via(self.cell, centre(device.strips[index]), y, "m1", "m2")
+        self.join(net, centre(device.strips[index]), y)
+
+
 def ps_lsdown():
     cell = gdstk.Cell("ps_lsdown")
     hv_n = dict(w="1u", l="0.45u", ng="1")
@@ -382,17 +399,8 @@ def ps_comp():
         tie_dummy(cell, unit, "bottom", y_p1 - 0.5, rail_p[1] - 0.05)
 
     # nets: Metal2 along the rows, Metal3 trunks between them
-    taps = {}
-
-    def join(net, x, y, trunk=False):
-        taps.setdefault((net, y), []).append(x)
-        if trunk:
-            taps[net, y].append(x_trunk[net])
-            via(cell, x_trunk[net], y, "m2", "m3")
-
-    def drain(device, index, net, y):
-        via(cell, centre(device.strips[index]), y, "m1", "m2")
-        join(net, centre(device.strips[index]), y)
+    nets = Nets(cell, x_trunk)
+    join, drain, taps = nets.join, nets.drain, nets.taps
 
     # input pair
     for unit in pair["A"] + pair["B"]:
@@ -514,17 +522,8 @@ def ps_bias():
         tie_dummy(cell, device, "top", y_p + 4.5, rail_p[0] + 0.05)
 
     # nets: Metal2 along the rows, Metal3 trunks
-    taps = {}
-
-    def join(net, x, y, trunk=False):
-        taps.setdefault((net, y), []).append(x)
-        if trunk:
-            taps[net, y].append(x_trunk[net])
-            via(cell, x_trunk[net], y, "m2", "m3")
-
-    def drain(device, index, net, y):
-        via(cell, centre(device.strips[index]), y, "m1", "m2")
-        join(net, centre(device.strips[index]), y)
+    nets = Nets(cell, x_trunk)
+    join, drain, taps = nets.join, nets.drain, nets.taps
 
     # NMOS row
     drain(nmos["A"][0], 1, "nbias", y_n + 1.0)

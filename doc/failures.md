@@ -175,3 +175,5 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   19 to 30 deg. No attempt has been made yet.
 - **One charge mismatch sample did not finish.** Sample 1 of `charge --samples 8` at tt was
   still running after 30 minutes. The other seven give 62.6 to 67.9 mV of overshoot.
+  That run is kept out of signoff/pocketsense.toml, since a sample that crawls costs CI its
+  whole 30-minute limit, and stands on signoff/pending as charge_overshoot_mismatch.
