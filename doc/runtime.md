@@ -13,3 +13,13 @@ default `reltol=1e-3`, where the block benches keep 1e-4. Conversions chain on d
 The first whole `signoff run signoff/pocketsense.toml` on this machine's 8 cores spent 1,052 s in its
 spec group, the four conv runs and the nine tmode runs (four corners and eight mismatch samples) being
 the longest.
+
+## With the drawn core
+
+A whole `.ci/run` on a clean clone of main with an empty HOME, on this machine's 8 cores, took 14 min
+49 s of wall time and 91 core-minutes (90.2 min user, 0.7 min system). That covers the layout script,
+the rule check, 21 pytest tests, `signoff run signoff/pocketsense.toml` (its spec group 854 s, with the
+seven drawn cells extracted) and `signoff run signoff/pocketsense_core.toml` (DRC, LVS and pex of the
+seven cells, the core's cdelay and offset benches and both layout faults, under a minute). The charge
+bench at ss_hot ends at once with "timestep too small", so it costs no time. On a 2-core machine the
+same work should take about 45 minutes.
