@@ -155,6 +155,10 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
     discharge. The margins held (61.6 deg worst at ff_cold).
   - Attempt 3: a 12.5 kohm string. The boost's rest current doubles, its integrator zero rises,
     and pm fell to 53.3 deg at tt (72 pF, rser 0), so conv was not run.
+  - Result on the extracted core: the whole `signoff run signoff/pocketsense.toml` with the seven
+    drawn cells extracted gives 0.073, 0.058, 0.033 and 0.104 mV at tt, ss_cold, ss_hot and
+    ff_cold, so the row is met there and left pending. The schematic figure of ff_cold above
+    came from the schematic comparator and switches, which load the tap differently.
 
 ## Charge bench at 125 C, with the new buffer
 
@@ -173,6 +177,9 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   overshoot pair's bleed move with matching, and at 2 mA the integrator's zero sits highest.
   With no series resistance and 2 mA drawn, which no conversion passes through, the margin is
   19 to 30 deg. No attempt has been made yet.
+  With the drawn core extracted, the whole `signoff run signoff/pocketsense.toml` gives 61.9 deg at
+  worst over the 8 samples, so the row is met there. The draw of each sample moves when the
+  netlist's device list changes, so this margin is thin and is kept as a row.
 - **One charge mismatch sample did not finish.** Sample 1 of `charge --samples 8` at tt was
   still running after 30 minutes. The other seven give 62.6 to 67.9 mV of overshoot.
   That run is kept out of signoff/pocketsense.toml, since a sample that crawls costs CI its
