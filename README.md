@@ -114,8 +114,8 @@ passives), ss_hot (3.0 V, 125 C, wcs) and ff_cold (3.6 V, -40 C, bcs).
 
 Over 8 mismatch samples at tt the test-mode error is 0.02 to 0.85 % (3 %), the highest power-up enable
 0.077 to 0.085 V, and the buffer's margin while sourcing 0.2 and 2 mA is 61.9 deg at worst (55 deg).
-From the rising edge of start to done, the 70 pF conversion takes 7.94 us at tt and 11.78 us at
-ss_cold (conv at each corner, schematic buffer, before the core was drawn); this is the time a host sees.
+From the rising edge of start to done, which is the time a host sees, the 70 pF conversion takes
+7.95, 11.80, 8.35 and 6.63 us at tt, ss_cold, ss_hot and ff_cold (conv.t_start_done_us, same run).
 
 The charge bench still gives no result at ss_hot. The transient stops about 2 ns after charge is
 asserted, before the buffer has responded, on a protection diode of the pad cell at 125 C, so
@@ -143,7 +143,8 @@ Draw the core and check its two own rules, then run the tests and both sign-off 
     make rules
     make test
 
-The range crossings run outside CI (about 25 minutes on 8 cores), and doc/crossings.md records them:
+The range crossings run outside CI, and doc/crossings.md records them. They take over half an hour on
+8 cores, because the charge bench crawls at the 125 C crossings until its 30-minute limit:
 
     make crossings
 
