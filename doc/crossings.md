@@ -41,8 +41,8 @@ changes again.
 ## Failures
 
 The charge bench gives no result at either 125 C crossing. At ff_hot_low it stops with "timestep too
-small" 1 ns after charge is asserted, as it does at ss_hot, and at ff_hot_slowrc it crawls and was
-ended at the 30-minute limit, with its mismatch samples, which were stopped by hand after 23 minutes.
+small" 1 ns after charge is asserted, as it does at ss_hot. At ff_hot_slowrc it crawls, reached the
+30-minute limit with no result, and its two mismatch samples were ended after 23 minutes with none.
 This is the same stall of the pad cell's protection diode at 125 C that doc/failures.md records for
 ss_hot, and it stands on signoff/pending under vcharge_settle, charge_slew_current and
 charge_overshoot. The conv bench passes the charge phase at ff_hot_low (charge residual 0.22 mV).

@@ -16,8 +16,8 @@ the longest.
 
 ## With the drawn core
 
-A whole `.ci/run` on a clean clone of main with an empty HOME, on this machine's 8 cores, took 14 min
-49 s of wall time and 91 core-minutes (90.2 min user, 0.7 min system). That covers the layout script,
+Two whole `.ci/run`s on clean clones of main with an empty HOME, on this machine's 8 cores, took 14 min
+49 s and 16 min 57 s of wall time, and 91 and 106 core-minutes (user and system time together). That covers the layout script,
 the rule check, 21 pytest tests, `signoff run signoff/pocketsense.toml` (its spec group 854 s, with the
 seven drawn cells extracted) and `signoff run signoff/pocketsense_core.toml` (DRC, LVS and pex of the
 seven cells, the core's cdelay and offset benches and both layout faults, under a minute). The charge
