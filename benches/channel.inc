@@ -21,7 +21,7 @@ xclkbuf clk clkin vddd 0 sg13g2_buf_1
 vrst rst_n 0 pwl(0 0 1.5u 0 1.5002u {vddd})
 vstart0 start0 0 pwl(0 0 3u 0 3.0002u {vddd} 3.04u {vddd} 3.0402u 0)
 vtmode tmode 0 {tmode_pin}
-vatest atest_en 0 0
+vatest atest_en 0 {atest_pin}
 
 * logic
 aadc [clk rst_n start0 cmp_core tmode atest_en] [d_clk d_rst d_start0 d_cmp d_tmode d_atest] adcb

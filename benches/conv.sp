@@ -6,6 +6,7 @@
 .include $ROOT/benches/channel.inc
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ps_core_cosim"]
 .param tmode_pin=0
+.param atest_pin=0
 .param tstop=55u
 
 * The run crosses 5,000 clock edges, so it relaxes reltol to the ngspice default and keeps trtol

@@ -7,6 +7,7 @@
 .include $ROOT/benches/channel.inc
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ps_core_cosim"]
 .param tmode_pin={vddd}
+.param atest_pin=0
 .param tstop=21u
 .param vmid=0.8
 
@@ -48,12 +49,13 @@ xctest_twin ct 0 ps_ctest
 
 .control
 save v(phr) v(l_phr) v(xafe.hv_rdis) v(cmp_core) v(done) v(xafe.vint) v(xafe.vref) v(xafe.vcp) v(xafe.ctest)
-+ v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(l_err) v(l_ovf) v(phs) v(finished) i(vrt) i(vci) i(vct)
++ v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(l_err) v(l_ovf) v(phs) v(finished) i(vrt) i(vci) i(vct) v(atest)
 
 * test-mode conversions, the second counted; crossings are searched from its counter start, since
 * vint and vref both start at 0 V in the power-up
 stop when v(finished) gt 0.6
 tran 2n $&tstop_cs 0 5n
+wrdata tmode_atest.txt v(atest) v(phs) v(l_phr)
 let th = vddd_cs / 2
 let thh = vdd_cs / 2
 meas tran tstart when v(l_phr)=th rise=2
