@@ -28,8 +28,15 @@ $(CORE_GDS) &: layout/draw_core.py
 rules: layout
 	python3 layout/check_rules.py $(CORE_GDS)
 
-convert: rtl
-	signoff sim signoff/pocketsense.toml conv --corner tt
+# One conversion at typical, CEXT behind 500 ohm, after one discarded conversion
+CEXT ?= 70p
+
+convert: rtl layout
+	@echo "converting $(CEXT) at typical, about 5 minutes"
+	@mkdir -p $(BUILD)
+	@signoff sim benches/convert.toml convert --corner tt --at cext=$(CEXT) \
+		--out $(BUILD)/convert > $(BUILD)/convert.log 2>&1 || { cat $(BUILD)/convert.log; exit 1; }
+	@python3 benches/convert_report.py $(BUILD)/convert
 
 # Range crossings, outside CI: each block's shortest bench, then the channel at the first crossing
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc

@@ -1,8 +1,14 @@
-* Channel testbench shared by conv and tmode: supplies, clock, ps_core in d_cosim, kit cells and ps_afe.
-* Conversions chain on done after one start pulse. The deck gives tmode_pin, the pad cell, the load on atest
-* and the model "core" of the d_cosim instance, since only the deck sees $ROOT.
+* Channel testbench shared by conv and tmode
+* The deck gives the model "core" of the d_cosim instance, since only the deck sees $ROOT.
 
 .param tclk=10n
+
+* A run crosses thousands of clock edges, so it relaxes reltol to the ngspice default and keeps trtol
+* at 7, which XSPICE would otherwise cut to 1. Both halve the time points. The 1 Tohm shunts give
+* vint, the R string and ctest a DC path while their switches are still open at the operating point.
+* abstol of 100 pA and chgtol of 0.1 fC let the pad cell's clamps through the charge phase at
+* 125 C, where ngspice's defaults stall the time step.
+.option reltol=1e-3 xtrtol=7 rshunt=1e12 abstol=1e-10 chgtol=1e-13
 
 * supplies and 1.2 V reference, ramped up in 1 us
 * The run starts from an operating point with everything at 0 V, because one with the supplies up
@@ -18,6 +24,7 @@ rclk clksrc clkin 50
 xclkbuf clk clkin vddd 0 sg13g2_buf_1
 
 * logic pins
+* Conversions chain on done after this one start pulse.
 vrst rst_n 0 pwl(0 0 1.5u 0 1.5002u {vddd})
 vstart0 start0 0 pwl(0 0 3u 0 3.0002u {vddd} 3.04u {vddd} 3.0402u 0)
 vtmode tmode 0 {tmode_pin}

@@ -1,6 +1,4 @@
-* conv: the whole channel converting 70 pF and then 72 pF behind 500 ohm, with ps_core in d_cosim
-* The electrode gains 2 pF through a bench switch after the second done. Conversions chain on done,
-* and the first conversion at each capacitance is discarded.
+* conv: the channel converting 70 pF and then 72 pF behind 500 ohm
 
 .include $ROOT/circuits/ps_afe.sp
 .include $ROOT/benches/channel.inc
@@ -8,13 +6,6 @@
 .param tmode_pin=0
 .param atest_pin=0
 .param tstop=55u
-
-* The run crosses 5,000 clock edges, so it relaxes reltol to the ngspice default and keeps trtol
-* at 7, which XSPICE would otherwise cut to 1. Both halve the time points. The 1 Tohm shunts give
-* vint, the R string and ctest a DC path while their switches are still open at the operating point.
-* abstol of 100 pA and chgtol of 0.1 fC let the pad cell's clamps through the charge phase at
-* 125 C, where ngspice's defaults stall the time step.
-.option reltol=1e-3 xtrtol=7 rshunt=1e12 abstol=1e-10 chgtol=1e-13
 
 * electrode on the analog pad
 * The pad cell's protection resistor sits on the kit's global substrate node. The 1 Gohm leak of the
@@ -32,7 +23,8 @@ rleak2p top2p 0 1g
 
 ratest atest 0 1meg
 
-* done counter: 2 pF step after the second done, end of the run 20 ns after the fourth
+* done counter: the first conversion at each capacitance is discarded, the 2 pF step comes
+* after the second done and the run ends 20 ns after the fourth
 aff1 d_one d_done d_zero d_zero d_q1 d_nq1 dff
 aff2 d_q1 d_done d_zero d_zero d_q2 d_nq2 dff
 aff3 d_q2 d_done d_zero d_zero d_q3 d_nq3 dff
@@ -52,69 +44,69 @@ stop when v(finished) gt 0.6
 tran 2n $&tstop_cs 0 5n
 let th = vddd_cs / 2
 
-* conversion edges: B is the counted 70 pF one, D the counted 72 pF one
-meas tran tdone_a when v(done)=th rise=1
-meas tran tc_b when v(phc)=th rise=2
-meas tran tcf_b when v(phc)=th fall=2
-meas tran tr_b when v(phr)=th rise=2
-meas tran tdone_b when v(done)=th rise=2
-meas tran tcf_d when v(phc)=th fall=4
-meas tran tdone_d when v(done)=th rise=4
+* edges of the counted conversions at 70 and 72 pF
+meas tran tdone_first when v(done)=th rise=1
+meas tran tcharge_70 when v(phc)=th rise=2
+meas tran tcharge_end_70 when v(phc)=th fall=2
+meas tran trdis_70 when v(phr)=th rise=2
+meas tran tdone_70 when v(done)=th rise=2
+meas tran tcharge_end_72 when v(phc)=th fall=4
+meas tran tdone_72 when v(done)=th rise=4
 
 * counts held after done
-let tb = tdone_b + 5n
-let td = tdone_d + 5n
-let count_b = 0
-let count_d = 0
+let tread_70 = tdone_70 + 5n
+let tread_72 = tdone_72 + 5n
+let count_70 = 0
+let count_72 = 0
 let weight = 1
 foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
-  meas tran vb find v($bit) at=$&tb
-  meas tran vd find v($bit) at=$&td
-  if vb gt th
-    let count_b = count_b + weight
+  meas tran bit_70 find v($bit) at=$&tread_70
+  meas tran bit_72 find v($bit) at=$&tread_72
+  if bit_70 gt th
+    let count_70 = count_70 + weight
   end
-  if vd gt th
-    let count_d = count_d + weight
+  if bit_72 gt th
+    let count_72 = count_72 + weight
   end
   let weight = weight * 2
 end
-meas tran err_b find v(l_err) at=$&tb
-meas tran ovf_b find v(l_ovf) at=$&tb
-meas tran err_d find v(l_err) at=$&td
-meas tran ovf_d find v(l_ovf) at=$&td
-let flags = (err_b gt th) + (ovf_b gt th) + (err_d gt th) + (ovf_d gt th)
+meas tran err_70 find v(l_err) at=$&tread_70
+meas tran ovf_70 find v(l_ovf) at=$&tread_70
+meas tran err_72 find v(l_err) at=$&tread_72
+meas tran ovf_72 find v(l_ovf) at=$&tread_72
+let flags = (err_70 gt th) + (ovf_70 gt th) + (err_72 gt th) + (ovf_72 gt th)
 
 * conversion time and power of the counted 70 pF conversion
-let t_conv = (tdone_b - tc_b) * 1e6
+let t_conv = (tdone_70 - tcharge_70) * 1e6
 
-* start to done as a host sees it: conversion B starts on the first done, through the same
-* synchroniser as the start pin
-let t_start_done = (tdone_b - tdone_a) * 1e6
+* start to done as a host sees it: the counted conversion starts on the first done, through the
+* same synchroniser as the start pin
+let t_start_done = (tdone_70 - tdone_first) * 1e6
 let ptot = -(vdd_cs * i(vdda) + vddd_cs * i(vddd))
-meas tran pavg avg ptot from=$&tc_b to=$&tdone_b
+meas tran pavg avg ptot from=$&tcharge_70 to=$&tdone_70
 let power = pavg * 1e3
 
 * charge residual, and Vref where Vint crosses it against its value when discharge starts
 * The crossing is the Vref that sets the count. The comparator's kick at the trip comes later.
 let residual = v(xafe.vcp) - v(elec)
-meas tran res_b find residual at=$&tcf_b
-meas tran res_d find residual at=$&tcf_d
-meas tran vref_start find v(xafe.vref) at=$&tr_b
-meas tran tx_b when v(xafe.vint)=v(xafe.vref) fall=1 td=$&tr_b
-meas tran vref_end find v(xafe.vref) at=$&tx_b
-let res_b_mv = res_b * 1e3
-let res_d_mv = res_d * 1e3
+meas tran res_70 find residual at=$&tcharge_end_70
+meas tran res_72 find residual at=$&tcharge_end_72
+meas tran vref_start find v(xafe.vref) at=$&trdis_70
+meas tran tcross_70 when v(xafe.vint)=v(xafe.vref) fall=1 td=$&trdis_70
+meas tran vref_end find v(xafe.vref) at=$&tcross_70
+let res_70_mv = res_70 * 1e3
+let res_72_mv = res_72 * 1e3
 let vref_settle = abs(vref_start - vref_end) * 1e3
-let delta = count_d - count_b
+let delta = count_72 - count_70
 
-echo "count70 = $&count_b"
-echo "count72 = $&count_d"
+echo "count70 = $&count_70"
+echo "count72 = $&count_72"
 echo "count_delta = $&delta"
 echo "t_conv_us = $&t_conv"
 echo "t_start_done_us = $&t_start_done"
 echo "power_mw = $&power"
-echo "charge_res70_mv = $&res_b_mv"
-echo "charge_res72_mv = $&res_d_mv"
+echo "charge_res70_mv = $&res_70_mv"
+echo "charge_res72_mv = $&res_72_mv"
 echo "vref_settle_mv = $&vref_settle"
 echo "flags = $&flags"
 .endc

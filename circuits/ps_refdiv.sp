@@ -5,10 +5,10 @@
 * The string is 25 kohm so that the vref tap stays within 0.2 mV while the comparator
 * loads it at its crossing. The buffer's boost carries the 80 uA.
 xru1 vcp nt1 vssa rppd w=4u l=77.6u  $ 5.0 kohm at typical, contacts included
-xru2 nt1 fb vssa rppd w=4u l=77.6u   $ same unit
-xru3 fb nt2 vssa rppd w=4u l=77.6u   $ same unit
-xru4 nt2 vref vssa rppd w=4u l=77.6u $ same unit
-xru5 vref vssa vssa rppd w=4u l=77.6u $ same unit
+xru2 nt1 fb vssa rppd w=4u l=77.6u
+xru3 fb nt2 vssa rppd w=4u l=77.6u
+xru4 nt2 vref vssa rppd w=4u l=77.6u
+xru5 vref vssa vssa rppd w=4u l=77.6u
 
 * compensation
 * The fb node carries 1.19 pF at typical, almost all of it the OTA gate, so this

@@ -1,11 +1,11 @@
-Design review of the channel plan
-=================================
+Design review of the channel
+============================
 
-The plan was reviewed against the specification and the locked limits before any circuit was
-drawn up. Each finding below is a failing case worked by hand from the kit's device parameters,
-with the fix that went into the first circuit and the bench or row that covers it. S1 and S2
-come from a second reading of the plan, and R9 to R13 from a reading of the first cut with its
-waveforms.
+The architecture was reviewed against the specification and the locked limits before any
+circuit was drawn up. Each finding below is a failing case worked by hand from the kit's device
+parameters, with the fix that went into the first circuit and the bench or row that covers it.
+S1 and S2 come from a second reading of the architecture, and R9 to R13 from a reading of the
+first cut with its waveforms.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ BOOST_DC = [0.08e-3, 2.0e-3]  # string current alone, and the largest DC load
 LOADS_PF = [2, 22, 47, 72]
 RSER = [0, 500]
 C_PAD = 2e-12
-PM_TARGET = 62.0        # the 60 deg goal with 2 deg for the model's simplicity
+PM_TARGET = 62.0        # the 60 deg design target, with 2 deg for the model's simplifications
 
 
 def load(device):

@@ -3,7 +3,7 @@
 The full-channel transients dominate CI. One conv run at ss_cold (`signoff sim signoff/pocketsense.toml
 conv --corner ss_cold`, schematic, one ngspice thread) simulated 50.4 us, that is 5,040 cycles of the
 100 MHz clock with four conversions, in 842 s of wall time: 0.17 s a clock cycle, against the 0.35 s
-that the plan allowed.
+budgeted in the architecture.
 
 Two settings of the channel decks bring it there. XSPICE cuts trtol to 1 whenever a digital device is
 present, which doubled the time points, so the decks set `xtrtol=7`. They also run at the ngspice
