@@ -9,7 +9,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout rules convert crossings test signoff clean
+.PHONY: all rtl layout rules logic convert crossings test signoff clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ $(CORE_GDS) &: layout/draw_core.py
 
 rules: layout
 	python3 layout/check_rules.py $(CORE_GDS)
+
+# ps_core benches in Icarus
+logic:
+	python3 logic/run_logic.py
 
 convert: rtl
 	signoff sim signoff/pocketsense.toml conv --corner tt
