@@ -9,7 +9,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout rules logic convert crossings test signoff clean
+.PHONY: all rtl layout rules logic flow convert crossings test signoff clean
 
 all: rtl
 
@@ -28,9 +28,13 @@ $(CORE_GDS) &: layout/draw_core.py
 rules: layout
 	python3 layout/check_rules.py $(CORE_GDS)
 
-# ps_core benches in Icarus
+# ps_core benches in Icarus, and the stock OpenROAD flow with its timing session
 logic:
 	python3 logic/run_logic.py
+
+flow:
+	mkdir -p $(BUILD)
+	python3 flow/run_flow.py | tee $(BUILD)/flow.log
 
 convert: rtl
 	signoff sim signoff/pocketsense.toml conv --corner tt
