@@ -160,7 +160,6 @@ module ps_channel_tb;
 
   // one conversion
   int expected, ideal;
-  int timeout_cycles;
 
   task automatic wait_done(output bit seen);
     seen = 1'b0;
@@ -214,7 +213,7 @@ module ps_channel_tb;
   endtask
 
   // runs
-  int got, count70, count72, count_first, reference;
+  int got, count70, count72;
   bit seen;
   int dones_before, charges_before;
   string reset_phase[3] = '{"charge", "share", "discharge"};
@@ -301,7 +300,7 @@ module ps_channel_tb;
       if (index == 0) @(posedge ph_charge);
       else if (index == 1) @(posedge ph_share);
       else @(posedge ph_rdis);
-      #(303.3) rst_n = 1'b0;
+      #(index == 1 ? 73.3 : 303.3) rst_n = 1'b0;
       #0.1;
       check({"reset during ", reset_phase[index], ": phases safe at once"},
             ph_dis === 1'b1 && ph_charge === 1'b0 && ph_share === 1'b0 && ph_rdis === 1'b0);
