@@ -139,7 +139,7 @@ The derate is read back from the session twice. The session writes its SDC, whos
 | cells | 350, 5525 µm² without fill |
 | flow run time | 95 s, 100 s user and 17 s system CPU |
 
-The worst setup path is the recovery check of rst_n, and the worst hold path is a count register holding its own value at the fast corner. The power is above the 0.3 mW that the architecture budgets for ps_core, mostly the clock pins of 55 flip-flops, but the goal of 8.5 mW in all still holds with the analog 5.2 mW.
+The worst setup path is the recovery check of rst_n, and the worst hold path is a count register holding its own value at the fast corner. The power is above the 0.3 mW that the architecture budgets for ps_core, mostly the clock pins of 55 flip-flops, but with the 5.21 mW that the conv bench gives at typical the total is 5.78 mW, within the 8.5 mW goal.
 
 ## Running
 
