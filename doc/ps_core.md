@@ -137,7 +137,7 @@ The derate is read back from the session twice. The session writes its SDC, whos
 | derate read back | 5.00 % (paths moved by 1.0500 and 0.9500) |
 | power at typical | 0.573 mW |
 | cells | 350, 5525 µm² without fill |
-| flow run time | 95 s, 100 s user and 17 s system CPU |
+| bench run time | 100 s (98 s in the flow), 103 s user and 18 s system CPU |
 
 The worst setup path is the recovery check of rst_n, and the worst hold path is a count register holding its own value at the fast corner. The power is above the 0.3 mW that the architecture budgets for ps_core, mostly the clock pins of 55 flip-flops, but with the 5.21 mW that the conv bench gives at typical the total is 5.78 mW, within the 8.5 mW goal.
 
