@@ -64,7 +64,13 @@ module ps_core_tb;
   initial begin
     #0.5 rst_n = 1'b0;
     #0.5;
-    check("reset: outputs known", !$isunknown({ph_charge, ph_share, ph_rdis, ph_dis, count, done, ovf, err}));
+    // Icarus 13 gives wrong $isunknown results on a concatenation, so each bit is compared.
+    begin
+      logic [17:0] outputs;
+      outputs = {ph_charge, ph_share, ph_rdis, ph_dis, count, done, ovf, err};
+      for (int index = 0; index < 18; index++)
+        check("reset: output known", outputs[index] !== 1'bx && outputs[index] !== 1'bz);
+    end
     #22 rst_n = 1'b1;
 
     // counts at several trip times and start phases
