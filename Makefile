@@ -9,7 +9,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout rules convert crossings test signoff clean
+.PHONY: all rtl layout rules convert crossings linearity test signoff clean
 
 all: rtl
 
@@ -41,6 +41,14 @@ crossings: rtl layout
 		--out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
 	signoff sim crossings/crossings.toml conv tmode --corner ff_hot_low --samples 0 -j 2 \
 		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log
+
+# Model linearity, outside CI: the model bench at the four corners, then the model from 20 to 70 pF
+linearity: rtl layout
+	mkdir -p $(BUILD)/linearity
+	signoff sim signoff/pocketsense.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 3 \
+		--out $(BUILD)/linearity/runs | tee $(BUILD)/linearity/runs.log
+	python3 model/linearity.py $(BUILD)/linearity/runs/spec/model $(BUILD)/linearity/linearity.csv \
+		doc/linearity.png | tee $(BUILD)/linearity/summary.txt
 
 test: rtl rules
 	python3 -m pytest -q tests

@@ -23,18 +23,19 @@ module ps_afe (
   output logic cmp
 );
 
-  // parameters at typical, schematic values; a run gives its own as +name=value
+  // The defaults serve a run without measured parameters. The model bench measures each one at its
+  // corner and passes them as +name=value (model/bench.py writes them to params.txt).
   real step_ns      = 0.2;     // time step
   real vcp_gain     = 5.0 / 3; // Vcp / vref12, buffer and string
   real vcp_vref     = 5.0;     // Vcp / Vref, the string's ratio
-  real r_dis        = 150.6e3; // whole discharge path, vint to vssa
+  real r_dis        = 150.6e3; // whole discharge path, vint to vssa, over the discharge
   real c_int        = 40.0e-12;
   real c_test       = 30.0e-12;
-  real c_pad        = 2.0e-12;  // pad node: pad cell, switch junctions and wiring
-  real c_vint       = 0.3e-12;  // vint node besides Cint
+  real c_pad        = 2.0e-12;  // pad node: pad cell, switch junctions and wiring, share level to Vcp
+  real c_vint       = 0.3e-12;  // vint node besides Cint, Vref to the share level
   real c_ctest      = 0.1e-12;  // ctest node besides Ctest
-  real r_charge     = 700.0;    // charge switch and the pad cell's protection resistor
-  real r_share      = 800.0;    // share switch and the pad cell's protection resistor
+  real r_charge     = 700.0;    // charge switch at Vcp
+  real r_share      = 800.0;    // share switch at the share level
   real r_test       = 600.0;    // test-mode charge and share switches
   real r_empty      = 2.0e3;    // dis switch
   real r_electrode  = 500.0;    // series resistance of the electrode
