@@ -42,11 +42,16 @@ crossings: rtl layout
 	signoff sim crossings/crossings.toml conv tmode --corner ff_hot_low --samples 0 -j 2 \
 		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log
 
-# Model linearity, outside CI: the model bench at the four corners, then the model from 20 to 70 pF
+# Model linearity, outside CI: the model bench at the four corners, the model against the transistors
+# at 20 and 70 pF, then the model from 20 to 70 pF with each corner's parameters
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
 linearity: rtl layout
 	mkdir -p $(BUILD)/linearity
-	signoff sim signoff/pocketsense.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 3 \
+	signoff sim signoff/pocketsense.toml model --corner $(MODEL_CORNERS) -j 3 \
 		--out $(BUILD)/linearity/runs | tee $(BUILD)/linearity/runs.log
+	signoff sim model/ends.toml model20 model70 --corner $(MODEL_CORNERS) -j 3 \
+		--out $(BUILD)/linearity/ends | tee $(BUILD)/linearity/ends.log
 	python3 model/linearity.py $(BUILD)/linearity/runs/spec/model $(BUILD)/linearity/linearity.csv \
 		doc/linearity.png | tee $(BUILD)/linearity/summary.txt
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model bench: block runs give the ps_afe model's parameters, then the model and the transistors convert 30 pF."""
 
+import argparse
 import math
 import os
 import re
@@ -10,7 +11,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
-CEXT = 30e-12
 T_CLOCK = 10e-9
 
 # parameter name, figure name, scale from SI to the figure's unit
@@ -170,14 +170,14 @@ def run_model(params, run_dir, cext_from_pf, cext_to_pf, cext_step_pf=1.0):
     return rows
 
 
-def block_params(run_dir, vdd, vddd):
+def block_params(run_dir, cext):
     # resistances over the signal range
     figures = ngspice(render("blocks_dc.sp", run_dir), run_dir)
     sweep, i_path, r_charge, r_share, r_test_charge, r_test_share, r_empty = read_columns(run_dir / "blocks_dc.txt")
     nominal = {"vcp_gain": 5 / 3, "c_pad": 1e-12, "c_int": 40e-12, "c_vint": 0.3e-12}
-    v_share = share_level(nominal, CEXT)
+    v_share = share_level(nominal, cext)
     r_estimate = effective_r(sweep, i_path, 0.4, v_share)
-    tref_estimate = r_estimate * 44e-12 * math.log(5 * CEXT / (CEXT + 44e-12))
+    tref_estimate = r_estimate * 44e-12 * math.log(5 * cext / (cext + 44e-12))
 
     # ratios, capacitances and delays
     figures.update(ngspice(render("blocks.sp", run_dir, {
@@ -199,12 +199,12 @@ def block_params(run_dir, vdd, vddd):
     vcp = figures["vcp_v"]
     vref = figures["vref_v"]
 
-    # Node capacitances are taken over the range that each node swings at 30 pF: the pad from the
+    # Node capacitances are taken over the range that each node swings at this Cext: the pad from the
     # share level to Vcp, vint and Cint from Vref to the share level, so the share level is iterated.
     charges = {name: ramp_charge(time, ramp, amps) for name, amps in
                [("pad", i_pad), ("vint", i_vint), ("ctest", i_ctest), ("cint", i_cint), ("ctest_cap", i_ctest_cap)]}
     for _ in range(4):
-        v_share = share_level(p, CEXT)
+        v_share = share_level(p, cext)
         p["c_pad"] = mean_cap(*charges["pad"], v_share, vcp)
         p["c_vint"] = mean_cap(*charges["vint"], vref, v_share)
         p["c_int"] = mean_cap(*charges["cint"], vref, v_share)
@@ -215,39 +215,46 @@ def block_params(run_dir, vdd, vddd):
     p["r_charge"] = interpolate(sweep, r_charge, vcp)
     p["r_share"] = interpolate(sweep, r_share, v_share)
     p["r_test"] = max(interpolate(sweep, r_test_charge, vcp), interpolate(sweep, r_test_share, v_test))
-    p["r_empty"] = interpolate(sweep, r_empty, 0.5)
-    return p, v_share
+    p["r_empty"] = r_empty[0]
+    return p
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cext-pf", type=float, default=30.0, help="electrode capacitance of the comparison")
+    args = parser.parse_args()
+    cext = args.cext_pf * 1e-12
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
-    params, v_share = block_params(run_dir, vdd, vddd)
+    params = block_params(run_dir, cext)
     with open(run_dir / "params.txt", "w") as out:
         for name, value in params.items():
             out.write(f"{name} = {value:.9g}\n")
 
     # transistors
-    tref_estimate = tref_equation(params, CEXT)
-    transistors = ngspice(render("share.sp", run_dir, {"tstop": 3.83e-6 + 1.2 * tref_estimate + 0.3e-6}), run_dir)
+    tref_estimate = tref_equation(params, cext)
+    transistors = ngspice(render("share.sp", run_dir, {
+        "cext": cext,
+        "tstop": 3.83e-6 + 1.2 * tref_estimate + 0.3e-6,
+    }), run_dir)
     if "tref_transistor_us" not in transistors:
         raise BenchError("share.sp printed no Tref")
 
     # model
-    model = run_model({**params, "vdda": vdd, "vddd": vddd}, run_dir, CEXT * 1e12, CEXT * 1e12)[0]
+    model = run_model({**params, "vdda": vdd, "vddd": vddd}, run_dir, args.cext_pf, args.cext_pf)[0]
 
     tref_model = model["tref_us"]
     tref_transistor = transistors["tref_transistor_us"]
     print(f"tref_err_pct = {abs(tref_model - tref_transistor) / tref_transistor * 100:.4f}")
     print(f"tref_model_us = {tref_model:.5f}")
     print(f"tref_transistor_us = {tref_transistor:.5f}")
-    print(f"tref_equation_us = {tref_equation(params, CEXT) * 1e6:.5f}")
+    print(f"tref_equation_us = {tref_equation(params, cext) * 1e6:.5f}")
     print(f"vshare_model_mv = {model['vshare_v'] * 1e3:.2f}")
     print(f"vshare_transistor_mv = {transistors['vshare_transistor_v'] * 1e3:.2f}")
     print(f"count_model = {model['count']:.0f}")
-    print(f"count_equation = {count_equation(params, CEXT):.2f}")
+    print(f"count_equation = {count_equation(params, cext):.2f}")
     for name, figure, scale in FIGURES:
         print(f"{figure} = {params[name] * scale:.5g}")
 

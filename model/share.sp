@@ -1,17 +1,20 @@
-* model share: ps_afe charging, sharing and discharging 30 pF behind 500 ohm, phases from PWL sources
+* model share: ps_afe charging, sharing and discharging the electrode behind 500 ohm, phases from PWL sources
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/ps_afe.sp
 
-* end of the run, set by the bench script from the block runs
+* electrode and end of the run, set by the bench script
+.param cext=30p
 .param tstop=12u
 
 * phase edges in the sequencer's timing, charge from 3 us
+* The edges are the 50 ps of the channel's bridges. With 200 ps edges the charge edge stalled the
+* time step at 70 pF and 125 C (ss_hot), on the pad cell's clamps.
 .param tc=3u
 .param ts={tc+640n}
 .param tr={tc+830n}
-.param te=0.2n
+.param te=50p
 
 * The 1 Tohm shunts give vint, the R string and ctest a DC path while their switches are still open
 * at the operating point. reltol, abstol and chgtol are those of conv, which let the pad cell's clamps
@@ -49,7 +52,7 @@ vsub sub! 0 0
 xpad 0 vddd 0 vdda padpin padres sg13g2_IOPadAnalog
 rleak padpin 0 1g
 rser padpin elec 500
-cext elec 0 30p
+cext elec 0 {cext}
 ratest atest 0 1meg
 
 xafe vdda 0 vddd vref12 padpin atest phc phs phr phd tmq atq cmp ps_afe
