@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""model bench: block runs give the ps_afe model's parameters, then the model and the transistors convert 30 pF."""
+"""model bench: block runs give the ps_afe model's parameters, then the model and the transistors convert one electrode."""
 
 import argparse
 import math
@@ -54,7 +54,7 @@ def ngspice(deck, run_dir):
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1200)
+                                stderr=subprocess.STDOUT, timeout=600)
     text = log.read_text()
     trouble = re.search(r"^.*(ERROR|[Ee]rror:|[Tt]imestep too small|aborted|no such vector).*$", text, re.M)
     if result.returncode != 0 or trouble:

@@ -71,7 +71,7 @@ In the same run the bench converts 30 pF on the transistors (model/share.sp). ps
 | 70 pF | ss_hot | 7.4118 | 7.4153 | 0.046 | 1212.8 | 1212.0 |
 | 70 pF | ff_cold | 5.6760 | 5.6837 | 0.137 | 1311.8 | 1311.7 |
 
-The transistors share 0.1 to 0.7 mV higher than the model, and the cause was not traced. At 20 pF that is about 0.09 % of Tref, most of the error there. The node capacitances are the terms that matter most: Cpad of 0.47 pF is worth 1.2 % of Tref at 30 pF, and Cvint of 0.23 pF about 0.15 %. With them in the equations the model agrees with the transistors within 0.17 % at every point run.
+The transistors share 0.1 to 0.8 mV higher than the model, and the cause was not traced. At 20 pF that is about 0.09 % of Tref, most of the error there. The node capacitances are the terms that matter most: Cpad of 0.47 pF is worth 1.2 % of Tref at 30 pF, and Cvint of 0.23 pF about 0.15 %. With them in the equations the model agrees with the transistors within 0.17 % at every point run.
 
 ## Linearity
 
@@ -95,3 +95,14 @@ The count follows the equation to within one count over the whole range at every
 - The electrode and the pad node are one capacitor behind the electrode resistance. This only shapes the charge and share transients, which settle fully at every corner.
 - The test-mode conversion runs in the model but was not compared with the transistors here. The tmode bench holds the transistor count against the equation.
 - The model bench was run at the four corners without mismatch samples, and not at the crossing corners.
+
+## Planted fault
+
+tests/faults/testmux_share_narrow.patch narrows the NMOS of the test share switch in ps_testmux from 12 um to 1.2 um, a slipped decimal point. The [[fault]] entry holds the switches bench's row test_switch_ron to catch it. On a clean and a patched copy (`git apply`, then `signoff sim signoff/pocketsense.toml switches`), the worst test switch resistance came out as below, and the model bench at tt gave r_test_ohm = 1667 against 253 on the clean netlist. At that resistance the test-mode share settles over five time constants in its 150 ns instead of over thirty.
+
+| Corner | ron_test_max_ohm, clean | ron_test_max_ohm, patched | test_switch_ron (at most 1000 ohm) |
+|---|---|---|---|
+| tt | 289 | 1983 | missed |
+| ss_cold | 442 | 2088 | missed |
+| ss_hot | 544 | 3579 | missed |
+| ff_cold | 175 | 1212 | missed |
