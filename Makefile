@@ -9,7 +9,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout rules logic flow convert crossings test signoff clean
+.PHONY: all rtl layout rules logic flow convert crossings linearity test signoff clean
 
 all: rtl
 
@@ -56,6 +56,19 @@ crossings: rtl layout
 		--out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
 	signoff sim crossings/crossings.toml conv tmode --corner ff_hot_low --samples 0 -j 2 \
 		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log
+
+# Model linearity, outside CI: the model bench at the four corners, the model against the transistors
+# at 20 and 70 pF, then the model from 20 to 70 pF with each corner's parameters
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+linearity: rtl layout
+	mkdir -p $(BUILD)/linearity
+	signoff sim signoff/pocketsense.toml model --corner $(MODEL_CORNERS) -j 3 \
+		--out $(BUILD)/linearity/runs | tee $(BUILD)/linearity/runs.log
+	signoff sim model/ends.toml model20 model70 --corner $(MODEL_CORNERS) -j 3 \
+		--out $(BUILD)/linearity/ends | tee $(BUILD)/linearity/ends.log
+	python3 model/linearity.py $(BUILD)/linearity/runs/spec/model $(BUILD)/linearity/linearity.csv \
+		doc/linearity.png | tee $(BUILD)/linearity/summary.txt
 
 test: rtl rules
 	python3 -m pytest -q tests
