@@ -23,24 +23,24 @@ module ps_afe (
   output logic cmp
 );
 
-  // The defaults serve a run without measured parameters. The model bench measures each one at its
-  // corner and passes them as +name=value (model/bench.py writes them to params.txt).
+  // Defaults are the typical values that the model bench measured on the extracted core. The bench
+  // measures each one at its corner and passes them as +name=value (model/bench.py, params.txt).
   real step_ns      = 0.2;     // time step
-  real vcp_gain     = 5.0 / 3; // Vcp / vref12, buffer and string
+  real vcp_gain     = 1.6503;  // Vcp / vref12, buffer and string
   real vcp_vref     = 5.0;     // Vcp / Vref, the string's ratio
-  real r_dis        = 150.6e3; // whole discharge path, vint to vssa, over the discharge
-  real c_int        = 40.0e-12;
-  real c_test       = 30.0e-12;
-  real c_pad        = 2.0e-12;  // pad node: pad cell, switch junctions and wiring, share level to Vcp
-  real c_vint       = 0.3e-12;  // vint node besides Cint, Vref to the share level
-  real c_ctest      = 0.1e-12;  // ctest node besides Ctest
-  real r_charge     = 700.0;    // charge switch at Vcp
-  real r_share      = 800.0;    // share switch at the share level
-  real r_test       = 600.0;    // test-mode charge and share switches
-  real r_empty      = 2.0e3;    // dis switch
+  real r_dis        = 150.15e3; // whole discharge path, vint to vssa, over the discharge
+  real c_int        = 40.09e-12;
+  real c_test       = 30.00e-12;
+  real c_pad        = 0.472e-12; // pad node: pad cell, switch junctions and wiring, share level to Vcp
+  real c_vint       = 0.228e-12; // vint node besides Cint, Vref to the share level
+  real c_ctest      = 0.072e-12; // ctest node besides Ctest
+  real r_charge     = 51.5;     // charge switch at Vcp
+  real r_share      = 77.6;     // share switch at the share level
+  real r_test       = 253.2;    // test-mode charge and share switches
+  real r_empty      = 362.7;    // dis switch
   real r_electrode  = 500.0;    // series resistance of the electrode
-  real t_shift_ns   = 5.0;      // ps_lsup, logic phase to switch gate
-  real t_cmp_ns     = 40.0;     // Vref crossing to cmp at the logic, comparator and ps_lsdown
+  real t_shift_ns   = 1.07;     // ps_lsup, logic phase to switch gate
+  real t_cmp_ns     = 38.85;    // Vref crossing to cmp at the logic, comparator and ps_lsdown
 
   // node voltages
   real v_elec  = 0.0;
@@ -49,7 +49,8 @@ module ps_afe (
   real vcp, vref;
 
   // switch gates after the level-up shifters
-  logic charge_on, share_on, rdis_on, dis_on, test_on, atest_on;
+  logic charge_on = 1'b0, share_on = 1'b0, rdis_on = 1'b0, dis_on = 1'b0;
+  logic test_on = 1'b0, atest_on = 1'b0;
   logic cmp_raw;
 
   initial begin
@@ -83,10 +84,8 @@ module ps_afe (
   always @(atest_en)  atest_on  <= #(t_shift_ns) atest_en;
 
   // buffer and string
-  always @* begin
-    vcp  = vcp_gain * (vref12 - vssa);
-    vref = vcp / vcp_vref;
-  end
+  assign vcp  = vcp_gain * (vref12 - vssa);
+  assign vref = vcp / vcp_vref;
 
   // relax v towards target with time constant tau over one step
   function automatic real relax(input real v, input real target, input real tau);
@@ -124,6 +123,7 @@ module ps_afe (
 
   // comparator, high while Vint is above Vref, and the test pin
   assign cmp_raw = logic_up && v_int > vref;
+  initial cmp = 1'b0;
   always @(cmp_raw) cmp <= #(t_cmp_ns) cmp_raw;
   assign atest = atest_on ? v_int : 0.0;
 

@@ -65,9 +65,9 @@ tmode and atest_en are synchronised continuously but copied to tmode_q and atest
 
 ### Logic bench
 
-tests/cases/ps_channel_tb.sv runs ps_core with the real-number model of ps_afe (model/ps_afe.sv) in Icarus at the model's default parameters, which are the typical schematic values. It reads those parameters from the model instance and the phase lengths from ps_core, so it follows any change in either. It prints "N passed, M failed" and each failure.
+tests/cases/ps_channel_tb.sv runs ps_core with the real-number model of ps_afe (model/ps_afe.sv) in Icarus at the model's default parameters, which are the typical values that the model bench measured on the extracted core. It reads those parameters from the model instance and the phase lengths from ps_core, so it follows any change in either. It prints "N passed, M failed" and each failure.
 
-The expected count comes from the equation with the model's own resistances. The ideal equation takes Vshare = Vcp·(C + c_pad)/(C + c_pad + c_int + c_vint), but 15 share cycles through r_share and r_electrode (1.3 kohm) leave part of the charge unshared, 1.1 % of Vshare at 70 pF, which is 7 counts. Charge and share are therefore taken as the exact RC steps that the model runs: the source capacitor charges from its level before the conversion towards Vcp for 600 ns, then settles towards the shared voltage for 150 ns with the series capacitance. Tref = r_dis·(c_int + c_vint)·ln(Vint/Vref) follows, and count = floor((Tref + t_shift_ns + t_cmp_ns)/10 ns). Each count must lie within one count of it.
+The expected count comes from the equation with the model's own resistances. The ideal equation takes Vshare = Vcp·(C + c_pad)/(C + c_pad + c_int + c_vint). The bench takes charge and share as the exact RC steps that the model runs instead, so that a resistance too high to settle in 15 share cycles shows as a difference between the two: the source capacitor charges from its level before the conversion towards Vcp for 600 ns, then settles towards the shared voltage for 150 ns with the series capacitance. Tref = r_dis·(c_int + c_vint)·ln(Vint/Vref) follows, and count = floor((Tref + t_shift_ns + t_cmp_ns)/10 ns). Each count must lie within one count of it. With the measured share path (78 ohm and the electrode's 500 ohm) the two equations agree at every capacitance.
 
 | Check | Case |
 |---|---|
@@ -84,22 +84,20 @@ The expected count comes from the equation with the model's own resistances. The
 | modes changed | tmode and atest_en raised in SHARE and dropped in DISCHARGE, count in the starting mode |
 | whole run | phases never overlap, done lasts one cycle, no output unknown |
 
-`signoff sim signoff/pocketsense.toml logic --corner tt` gave 326 checks passed and 0 failed, all from the model. Some of the counts:
+`python3 logic/run_logic.py` gave 326 checks passed and 0 failed, all from the model at its typical parameters. Some of the counts:
 
 | Cext (pF) | count | equation as used | ideal equation |
 |---|---|---|---|
-| 20 | 349 | 349 | 349 |
-| 30 | 485 | 485 | 486 |
-| 40 | 570 | 570 | 573 |
-| 50 | 629 | 629 | 633 |
-| 60 | 671 | 671 | 677 |
-| 70 | 704 | 704 | 711 |
-| 72 | 709 | 709 | 717 |
-| test mode | 465 | 465 | 465 |
+| 20 | 319 | 319 | 319 |
+| 30 | 468 | 468 | 468 |
+| 40 | 559 | 559 | 559 |
+| 50 | 622 | 622 | 622 |
+| 60 | 669 | 669 | 669 |
+| 70 | 704 | 704 | 704 |
+| 72 | 710 | 710 | 710 |
+| test mode | 463 | 463 | 463 |
 
-The 2 pF step on 70 pF is 5 counts. The 2 nF electrode gave 113 counts without ovf. We read the model's waveforms for the 30 pF and test-mode conversions with `+trace` (electrode, ctest, vint, atest, phases and cmp every 100 ns). They show the electrode at 2.000 V after charge, vint about 3 mV below the electrode after share at 30 pF, and cmp low in the first sample after vint crosses 0.4 V.
-
-The model raises Vcp in an always @* block, which does not run at time 0, so the bench raises its supplies and vref12 at 1 ns. The model's cmp is unknown until vint first crosses Vref, so the unknown-output check covers the outputs of ps_core only.
+The 2 pF step on 70 pF is 6 counts. The 2 nF electrode gave 449 counts without ovf. We read the model's waveforms for the 30 pF and test-mode conversions with `+trace` (electrode, ctest, vint, atest, phases and cmp every 100 ns). They show the electrode at Vcp (1.980 V) after charge, vint within 0.1 mV of the electrode after share at 30 pF, and cmp low in the first sample after vint crosses Vref.
 
 ### Reset test
 
