@@ -184,3 +184,34 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   still running after 30 minutes. The other seven give 62.6 to 67.9 mV of overshoot.
   That run is kept out of signoff/pocketsense.toml, since a sample that crawls costs CI its
   whole 30-minute limit, and stands on signoff/pending as charge_overshoot_mismatch.
+
+## Model and logic
+
+- **Every conversion of the first logic bench timed out.** The model set Vcp and Vref in an
+  `always @*` block, which Icarus does not run at time 0, so with supplies constant from time 0 Vcp
+  stayed at 0 and cmp never rose. Vcp and Vref are now continuous assignments, and the switch gates
+  and cmp start low.
+- **Counts fell up to 8 below the ideal equation from 35 pF up.** The model's first guess of the
+  share path (800 ohm plus the electrode's 500 ohm) left 1.1 % of the charge unshared after 15 cycles
+  at 70 pF. The bench now takes charge and share as the RC steps that the model runs, and the
+  model's defaults are the values measured on the extracted core (78 ohm for the share switch),
+  with which both equations give the same count at every capacitance.
+- **The model bench stalled at ss_hot.** The capacitance ramps from 0 V stopped the time step on the
+  pad cell's clamps at 125 C, and so did the 30 pF share run with 200 ps phase edges at 70 pF. The
+  ramps now start at 0.3 V, below every range the model uses, and the share run takes conv's
+  tolerances with 50 ps edges. Tref moved by 0.01 % at tt with the tighter settings.
+- **The reset check of ps_core_tb read wrong.** Icarus 13 returns wrong `$isunknown` results on a
+  concatenation, so both logic benches compare each output bit with `===`.
+
+## Power-up with both supplies ramping
+
+- **ps_lsup outputs rise with vdda while vddd is below 0.6 V.** With vdda and vddd ramped together
+  over 1 or 10 us (a copy of the powerup bench with both supplies ramped, tt, ss_cold and ff_cold,
+  schematic), the shifter outputs reach 0.69 to 1.02 V and the rdis, dis and test-switch gates behind
+  them up to 1.27 V. The pulse lasts from vdda = 0.83 to 1.0 V until vdda = 0.99 to 1.24 V (vddd 0.36
+  to 0.46 V) at tt and ff_cold, and ends once the input inverter at vddd drives the latch. At that
+  vdda the vddd sensing of ps_lsup has too little gain to hold its clamps on, so the latch powers up
+  in either state. The enables of the pad switches stay under 0.16 V, and vcp, the pad, vint and
+  ctest are all at ground then, so a partly closed switch moves no charge. The powerup rows hold vddd
+  at 0 and do not see it. No circuit change has been tried yet, and the case is listed on
+  signoff/pending.
