@@ -1,0 +1,199 @@
+# pocketsense datasheet
+
+pocketsense is a single-channel capacitive touch front end on IHP SG13G2. It turns the capacitance of
+one electrode (20 to 70 pF behind up to 500 ohm) into an 11-bit count in under 12.5 us, and resolves a
+2 pF touch on 70 pF. The analog front end runs on sg13_hv devices from a 3.0 to 3.6 V supply, and the
+sequencer and counter on sg13g2_stdcell from 1.08 to 1.32 V.
+
+Each conversion charges the electrode to Vcp = 2.0 V, shares its charge with the internal
+Cint = 40 pF, and lets Cint discharge through R = 150 kohm while a 100 MHz counter runs. The counter
+stops when the comparator sees Vint fall through Vref = 0.4 V, so the count is the time
+
+    Tref = R * Cint * ln((Vcp / Vref) * Cext / (Cext + Cint))
+
+in clock periods, plus a fixed delay of about 4 counts. Vcp and Vref are taps of one resistor string
+that the buffer drives, so Vcp/Vref = 5 is a resistor ratio and neither the 1.2 V reference nor the
+supply enters the count.
+
+## Block diagram
+
+```
+ vref12 -->(+)ps_ota--+-- vcp 2.0 V -- ps_swcharge --+-- pad -- analog pad -- 500 ohm -- Cext 20..70 pF
+           (-)<-- fb -+ ps_refdiv                    |
+                      +-- vref 0.4 V --+         ps_swshare (TG)
+                                       |             |
+  ps_bias --> ibias                  (-)ps_comp(+)<-- vint -- ps_cint 40 pF
+                                        |            +-- ps_swdis -- rdis: ps_rdis 150 kohm ; dis: to vssa
+                                     ps_lsdown       +-- ps_testmux -- atest
+                                        |               (steers charge and share to ps_ctest 30 pF)
+  ps_core (SV, vddd) <-- cmp -----------+
+  ps_core -- ph_charge ph_share ph_rdis ph_dis tmode atest_en --> ps_lsup x6 --> switches, ps_testmux
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdda, vssa | supply | 3.3 V | analog supply and the one ground |
+| vddd | supply | 1.2 V | core logic and the low side of the level shifters |
+| vref12 | in | analog | 1.2 V reference, high impedance |
+| pad | inout | analog | electrode, on the pad terminal of sg13g2_IOPadAnalog |
+| atest | out | analog | Vint while atest_en is high, held at vssa otherwise |
+| clk | in | vddd | 100 MHz count clock |
+| rst_n | in | vddd | asynchronous reset, active low |
+| start | in | vddd | a rising edge starts one conversion |
+| tmode | in | vddd | high: the on-chip 30 pF replaces the pad |
+| atest_en | in | vddd | high: Vint is routed to atest |
+| count[10:0] | out | vddd | last count, held until the next done |
+| done | out | vddd | one-cycle pulse when count is valid |
+| ovf | out | vddd | the counter reached 2047 with no trip |
+| err | out | vddd | the comparator was low when discharge began |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 3.0 | 3.3 | 3.6 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| vref12 | | 1.2 | | V |
+| junction temperature | -40 | 27 | 125 | C |
+| clk frequency | | 100 | | MHz |
+| electrode capacitance Cext | 20 | | 70 | pF |
+| electrode series resistance | 0 | | 500 | ohm |
+
+## Conversion
+
+A rising edge of start runs one conversion. The sequencer's phases, in cycles of the 100 MHz clock, are
+below. Each gap keeps break-before-make at the switch gates after the level shifters.
+
+| Phase | Switches on | Cycles |
+|---|---|---|
+| start synchroniser | none | 2 to 3 |
+| charge | charge, dis (Cint emptied) | 60 |
+| gap | none | 4 |
+| share | share | 15 |
+| gap | none | 4 |
+| discharge | rdis, counter running until the comparator falls | count + 3 |
+| end | dis | 3, then done |
+
+From the rising edge of start to done a 70 pF conversion takes 7.95 us at typical and 11.80 us at
+ss_cold, the slowest corner. count, ovf and err change together on the edge that ends discharge and
+are held until the next conversion ends, so they can be read from done until the next done. A start
+edge during a conversion is ignored, and tmode and atest_en are taken only between conversions, so a
+conversion always finishes in the mode it started in. rst_n is asynchronous and abandons a conversion
+without done, with Cint emptied at once. doc/ps_core.md describes the sequencer in full.
+
+The count is
+
+    count = floor((Tref + t_delay) / 10 ns)
+
+where t_delay is the level shifter's delay to the rdis switch plus the comparator and level-down
+shifter's delay from the crossing to the logic, about 40 ns at typical. The sequencer has already
+taken its two synchroniser cycles off.
+
+### What the count means
+
+The count follows R and Cint, which move with the process and temperature. At 70 pF it runs from
+571 counts (ff_cold) to 1088 (ss_cold), while a 2 pF touch moves it by 5 to 11. A host must therefore
+never compare the count with a fixed threshold. It tracks a slowly updated baseline for each electrode
+and detects a touch as a fast rise above that baseline. The test mode's count, taken on the on-chip
+30 pF, gives a reference for each die and each temperature: the ratio of an electrode's count to the
+test-mode count removes most of the R·Cint spread, which moves both alike.
+
+## Results
+
+The figures below are from the last whole `signoff run signoff/pocketsense.toml` of CI on this
+machine (build/signoff/pocketsense/spec/values.csv). The seven cells of the drawn core are simulated
+as extracted from their layout, and the rest of the channel (buffer, string, charge switch, level-up
+shifters, test mux, Ctest and the kit's pad cell) as schematics. The corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 125 C, wcs passives) and ff_cold (3.6 V, -40 C,
+bcs passives), with vddd at 1.2, 1.08, 1.08 and 1.32 V.
+
+### Conversion
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| count at 70 pF (conv) | 670 to 760 at tt, 300 to 1500 | 703 | 1088 | 743 | 571 |
+| count step, 70 to 72 pF (conv) | 2 or more | 6 | 11 | 8 | 5 |
+| conversion time at 70 pF, charge to done (conv) | 12.5 us | 7.92 us | 11.77 us | 8.32 us | 6.60 us |
+| start to done at 70 pF (conv) | | 7.95 us | 11.80 us | 8.35 us | 6.63 us |
+| analog power while converting (conv) | 8.5 mW at tt | 5.21 mW | | | |
+| test-mode count against the equation (tmode) | 3 % | 0.22 % | 0.09 % | 0.10 % | 0.07 % |
+| model against transistors, Tref at 30 pF (model) | 2 % | 0.020 % | 0.003 % | 0.018 % | 0.056 % |
+
+Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.85 % from the equation.
+
+### Blocks
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Vcharge error 600 ns into charge (charge) | 2 mV | 0.11 mV | 0.04 mV | no result | 0.03 mV |
+| peak charge current (charge) | 0.8 mA | 1.25 mA | 1.58 mA | no result | 1.43 mA |
+| Vcp overshoot while charging (charge, own row) | 100 mV | 68.2 mV | 84.7 mV | no result | 59.6 mV |
+| buffer phase margin, 2 to 72 pF, 0 and 500 ohm (pm) | 55 deg | 67.7 deg | 66.0 deg | 70.2 deg | 61.3 deg |
+| margin while sourcing 0.2 to 2 mA (pm, own row) | 55 deg | 64.6 deg | 62.0 deg | 66.0 deg | 74.7 deg |
+| margin with the charge switch open (pmopen, own row) | 55 deg | 78.2 deg | 77.2 deg | 80.5 deg | 77.3 deg |
+| Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.073 mV | 0.058 mV | 0.033 mV | 0.104 mV |
+| comparator delay to the logic input (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
+| bias start-up after the supply ramp (startup) | 5 us | 0 us | 0 us | 0 us | 0 us |
+| highest switch enable, vdda up with vddd at 0 (powerup, own row) | 0.3 V | 0.08 V | 0.07 V | 0.08 V | 0.09 V |
+| input noise referred to Cext at 30 pF (noise, .noise estimate) | 0.1 pF, stretch | 0.015 pF | | | |
+| comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 1.25 mV | | | |
+
+The buffer is designed for 60 deg of phase margin at every load and operating point, against the
+55 deg limit. Its margin while sourcing stays above 61.9 deg over 8 mismatch samples at tt.
+
+### Logic
+
+ps_core runs its own benches in Icarus with the real-number model, and the kit's stock OpenROAD
+flow at 100 MHz with slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on
+cells and nets, early and late.
+
+| Figure (bench) | Limit | Result |
+|---|---|---|
+| failed checks of the self-checking bench (logic) | 0 | 0 of 326 |
+| unknown outputs after reset (logic) | 0 | 0 of 960 |
+| detailed-route violations (flow) | 0 | 0 |
+| worst setup slack, slow and fast (flow) | 0 ns | 6.562 ns |
+| worst hold slack, slow and fast (flow) | 0 ns | 0.095 ns |
+| derate read back from the timing session (flow) | 5 % | 5.00 % |
+| logic power at 100 MHz, typical (flow) | stretch | 0.573 mW |
+| analog and logic power at tt | 8.5 mW | 5.78 mW |
+
+### Count against Cext
+
+The real-number model (model/ps_afe.sv) takes every parameter from short block runs of the same
+netlist at each corner, and agrees with the transistors on Tref within 0.17 % at 20, 30 and 70 pF at
+every corner (doc/linearity.md). The curve below runs it with ps_core from 20 to 70 pF in 1 pF steps
+(`make linearity`), and the points are transistor conversions at 30 pF (the convert bench) and 70 pF
+(conv). The count follows the equation within one count everywhere. Because the conversion is
+logarithmic, the slope falls from 13 to 28 counts/pF at 20 pF to 2.4 to 5.6 counts/pF at 70 pF.
+
+![Count against Cext at the four corners: model (lines) and transistors (points)](count_cext.png)
+
+| Corner | 20 pF | 30 pF | 50 pF | 70 pF | Slope at 70 pF |
+|---|---|---|---|---|---|
+| tt | 319 | 468 | 622 | 704 | 3.40 counts/pF |
+| ss_cold | 448 | 693 | 952 | 1089 | 5.63 counts/pF |
+| ss_hot | 305 | 473 | 650 | 744 | 3.77 counts/pF |
+| ff_cold | 284 | 396 | 512 | 572 | 2.37 counts/pF |
+
+These counts are from the model with parameters from the extracted core's block runs (`make
+linearity`, build/linearity/linearity.csv).
+
+### Curves
+
+The discharge and the comparator's trip in a test-mode conversion at tt (tester/trip.sp, extracted
+core):
+
+![Vint, Vref and the comparator output around the trip](trip.png)
+
+The buffer's phase margin against its load and against the DC current it sources (pm bench at the
+four corners):
+
+![Buffer phase margin against load and output current](buffer_pm.png)
+
+The drawn comparator, with its input pair in common centroid between dummies:
+
+![Drawn comparator](layout_comparator.png)
+
