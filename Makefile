@@ -9,7 +9,7 @@ CORE_GDS := $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout rules convert crossings test signoff clean
+.PHONY: all rtl layout rules convert window crossings test signoff clean
 
 all: rtl
 
@@ -30,6 +30,19 @@ rules: layout
 
 convert: rtl
 	signoff sim signoff/pocketsense.toml conv --corner tt
+
+# Tester's pass window, outside CI: test mode at 27 C with slow, typical and fast devices and passives
+WINDOW_CORNERS := tester_ss,tester_tt,tester_ff,tester_ss_fastrc,tester_ff_slowrc
+
+window: rtl layout
+	mkdir -p $(BUILD)/window
+	signoff sim tester/window.toml tmode_tester --corner $(WINDOW_CORNERS) --samples 0 -j 2 \
+		--out $(BUILD)/window/pin_on | tee $(BUILD)/window/pin_on.log
+	signoff sim tester/window.toml tmode_tester --corner $(WINDOW_CORNERS) --samples 0 --at atest_pin=0 -j 2 \
+		--out $(BUILD)/window/pin_off | tee $(BUILD)/window/pin_off.log
+	signoff sim tester/window.toml tmode_tester --corner tester_tt --samples 4 -j 2 \
+		--out $(BUILD)/window/mismatch | tee $(BUILD)/window/mismatch.log
+	python3 tester/window.py $(BUILD)/window --plot
 
 # Range crossings, outside CI: each block's shortest bench, then the channel at the first crossing
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc

@@ -8,6 +8,8 @@
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ps_core_cosim"]
 .param tmode_pin={vddd}
 .param atest_pin=0
+.param atest_rload=1g
+.param atest_cload=1p
 .param tstop=21u
 .param vmid=0.8
 
@@ -27,8 +29,8 @@ adacs [d_q2] [finished] dacb
 * the supply ramp, and the bench does not reach the pad in test mode.
 rpadopen padpin 0 1g
 cpadopen padpin 0 1p
-ratestopen atest 0 1g
-catestopen atest 0 1p
+ratestopen atest 0 {atest_rload}
+catestopen atest 0 {atest_cload}
 
 * twins: discharge path with the rdis switch on, Cint and Ctest
 * The twin switch has its own supply at the corner's vdd.
