@@ -42,7 +42,8 @@ window: rtl layout
 		--out $(BUILD)/window/pin_off | tee $(BUILD)/window/pin_off.log
 	signoff sim tester/window.toml tmode_tester --corner tester_tt --samples 4 -j 2 \
 		--out $(BUILD)/window/mismatch | tee $(BUILD)/window/mismatch.log
-	python3 tester/window.py $(BUILD)/window --plot
+	python3 tester/window.py $(BUILD)/window
+	python3 doc/plots.py atest $(BUILD)/window --out $(BUILD)/window/atest.png
 
 # Range crossings, outside CI: each block's shortest bench, then the channel at the first crossing
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc

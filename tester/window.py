@@ -124,30 +124,9 @@ def mismatch_share(nominal, samples):
     return count, tref
 
 
-def plot(runs, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    fig, axes = plt.subplots(figsize=(7, 4))
-    for run in runs:
-        time, volts = read_waveform(run.folder / "tmode_atest.txt")
-        start = analyse(time, volts, VREF)[-1].t_start
-        shown = (time > start - 0.3e-6) & (time < start + run.tref + 0.2e-6)
-        axes.plot((time[shown] - start) * 1e6, volts[shown], label=f"{run.corner} ({run.count})")
-    axes.axhline(VREF, color="gray", linestyle=":", label="0.4 V")
-    axes.set_xlabel("time from discharge start (us)")
-    axes.set_ylabel("atest (V)")
-    axes.grid(True)
-    axes.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", type=Path, help="output folder of the window runs (build/window)")
-    parser.add_argument("--plot", action="store_true", help="draw the counted conversions into atest.png")
     args = parser.parse_args(argv)
 
     try:
@@ -192,8 +171,6 @@ def main(argv=None):
     text = "\n".join(lines) + "\n"
     print(text, end="")
     (args.root / "window.txt").write_text(text)
-    if args.plot:
-        plot(pin_on, args.root / "atest.png")
     return 0
 
 
