@@ -38,6 +38,9 @@ FIT_MIN_POINTS = 5
 # rms error of ln(Vint) about the fitted line above which the discharge is no exponential
 FIT_RMS_MAX = 0.02
 
+# a new conversion starts only where Vint rises this far above Vref
+HYSTERESIS = 20e-3
+
 
 def read_waveform(path):
     """Time and voltage from ngspice wrdata columns (time, value pairs) or a two-column file."""
@@ -95,26 +98,34 @@ def crossing(time, volts, index, level):
 def analyse(time, volts, vref):
     """One Discharge for every conversion in the record, in time order.
 
-    A conversion is a stretch above vref: the share rise, the plateau and the discharge
-    down to the crossing. The record must hold each one whole.
+    A conversion is the share rise, the plateau and the discharge down to the crossing of
+    vref. The record must hold each one whole.
     """
     if not vref > 0:
         raise WaveformError(f"Vref must be positive, not {vref}")
     time, volts = check_samples(time, volts)
 
-    above = volts > vref
-    if not above.any():
-        raise WaveformError(f"Vint never rises above Vref ({vref} V): no plateau and no crossing")
-    if above[0]:
+    if volts[0] > vref:
         raise WaveformError("the record starts above Vref, inside a conversion")
-    edges = np.diff(above.astype(int))
-    rises = np.flatnonzero(edges == 1) + 1
-    falls = np.flatnonzero(edges == -1) + 1
-    if len(falls) < len(rises):
-        raise WaveformError(
-            f"the record ends at t={time[-1]:.6g} s before Vint falls through Vref ({vref} V)")
+    high = np.flatnonzero(volts > vref + HYSTERESIS)
+    if not len(high):
+        raise WaveformError(f"Vint never rises above Vref ({vref} V): no plateau and no crossing")
 
-    return [discharge(time, volts, vref, rise, fall) for rise, fall in zip(rises, falls)]
+    # A conversion runs from a rise well above Vref to the next sample at or below it. Noise
+    # that takes Vint back over Vref near the crossing stays under the hysteresis.
+    conversions = []
+    rise = high[0]
+    while True:
+        below = np.flatnonzero(volts[rise:] <= vref)
+        if not len(below):
+            raise WaveformError(
+                f"the record ends at t={time[-1]:.6g} s before Vint falls through Vref ({vref} V)")
+        fall = rise + below[0]
+        conversions.append(discharge(time, volts, vref, rise, fall))
+        later = high[high > fall]
+        if not len(later):
+            return conversions
+        rise = later[0]
 
 
 def discharge(time, volts, vref, rise, fall):

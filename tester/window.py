@@ -149,13 +149,13 @@ def main(argv=None):
     lines = [
         "# written by tester/window.py from the tmode runs in " + str(args.root),
         "",
-        f"{'runs':<22} {'corner':<24} {'count':>6} {'tref_us':>9} {'tau_us':>8} {'level_v':>8} {'guard_ns':>9}",
+        f"{'runs':<22} {'corner':<32} {'count':>6} {'tref_us':>9} {'tau_us':>8} {'level_v':>8} {'guard_ns':>9}",
     ]
     for run in pin_on + pin_off + samples:
         if math.isnan(run.tref):
-            lines.append(f"{RUN_FOLDERS[run.group]:<22} {run.corner:<24} {run.count:>6}")
+            lines.append(f"{RUN_FOLDERS[run.group]:<22} {run.corner:<32} {run.count:>6}")
         else:
-            lines.append(f"{RUN_FOLDERS[run.group]:<22} {run.corner:<24} {run.count:>6} {run.tref * 1e6:>9.4f} "
+            lines.append(f"{RUN_FOLDERS[run.group]:<22} {run.corner:<32} {run.count:>6} {run.tref * 1e6:>9.4f} "
                          f"{run.tau * 1e6:>8.4f} {run.level:>8.4f} {run.tref_guard * 1e9:>9.1f}")
     lines += [
         "",

@@ -46,6 +46,18 @@ def test_known_exponential(level, tau, vref, step):
         assert abs(result.t_start - start) < 2e-9
 
 
+def test_noisy_record_at_digitizer_rate():
+    # 0.5 mV rms at 100 MS/s gives about 7 ns rms on the crossing, so 0.5 % is some 3 sigma.
+    time, volts, _ = waves.record(step=10e-9)
+    volts = volts + np.random.default_rng(1).normal(0, 0.5e-3, len(volts))
+    results = analyse(time, volts, 0.4)
+
+    assert len(results) == 2
+    for result in results:
+        assert within(result.tref, 6e-6 * math.log(2), 5e-3)
+        assert within(result.tau, 6e-6, 5e-3)
+
+
 def test_wrong_answers_fail_the_tolerance():
     level, tau, vref = 0.8, 6e-6, 0.4
     time, volts, starts = waves.record(level=level, tau=tau, vref=vref, conversions=1)
