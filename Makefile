@@ -40,7 +40,7 @@ window: rtl layout
 		--out $(BUILD)/window/pin_on | tee $(BUILD)/window/pin_on.log
 	signoff sim tester/window.toml tmode_tester --corner $(WINDOW_CORNERS) --samples 0 --at atest_pin=0 -j 2 \
 		--out $(BUILD)/window/pin_off | tee $(BUILD)/window/pin_off.log
-	signoff sim tester/window.toml tmode_tester --corner tester_tt --samples 4 -j 2 \
+	signoff sim tester/window.toml tmode_tester --corner tester_tt --samples 8 -j 2 \
 		--out $(BUILD)/window/mismatch | tee $(BUILD)/window/mismatch.log
 	python3 tester/window.py $(BUILD)/window
 	python3 doc/plots.py atest $(BUILD)/window --out $(BUILD)/window/atest.png

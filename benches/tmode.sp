@@ -24,7 +24,7 @@ aff1 d_one d_done d_zero d_zero d_q1 d_nq1 dff
 aff2 d_q1 d_done d_zero d_zero d_q2 d_nq2 dfflate
 adacs [d_q2] [finished] dacb
 
-* open pad and test pin, each 1 Gohm and 1 pF to ground
+* open pad and test pin, each 1 Gohm and 1 pF to ground unless a tester run gives the pin its load
 * The pad cell is left out: on a pad this lightly loaded, its clamp diodes stall the transient in
 * the supply ramp, and the bench does not reach the pad in test mode.
 rpadopen padpin 0 1g

@@ -132,9 +132,11 @@ def plot_trip(folder, out):
     whole.grid(True)
     whole.legend(fontsize=8)
 
-    shown = (time > cross - 0.15) & (time < cross + 0.15)
+    # The end phase empties Cint some 60 ns after the trip, so the difference is clipped.
+    shown = (time > cross - 0.15) & (time < cross + 0.1)
     offset = (time[shown] - cross) * 1e3
     near.plot(offset, (vint[shown] - vref[shown]) * 1e3, label="vint - vref (mV)")
+    near.set_ylim(-15, 15)
     near.set_xlabel("time from crossing (ns)")
     near.set_ylabel("mV")
     near.grid(True)
@@ -143,7 +145,7 @@ def plot_trip(folder, out):
     outputs.plot(offset, cmp_core[shown], color="C3", label="logic input (V)")
     outputs.set_ylabel("V")
     lines = near.get_lines() + outputs.get_lines()
-    near.legend(lines, [line.get_label() for line in lines], fontsize=7, loc="upper right")
+    near.legend(lines, [line.get_label() for line in lines], fontsize=7, loc="lower left")
     footer(fig, f"trip bench at {folder.name}, drawn core extracted: Tref {figures['tref_us']:.3f} us, "
                 f"comparator {figures['comp_ns']:.1f} ns, logic input {figures['core_ns']:.1f} ns after the crossing")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
@@ -227,7 +229,8 @@ def plot_pm(folder, out):
     current.set_xlabel("current sourced at 72 pF, 500 ohm (mA)")
     load.legend(fontsize=7)
     current.legend(fontsize=7)
-    footer(fig, f"pm bench, {', '.join(netlists)} of ps_ota and ps_refdiv; limit 55 deg")
+    footer(fig, f"pm bench at {', '.join(corners)}, run in {folder}; ps_ota and ps_refdiv as "
+                f"{' and '.join(netlists)}; dotted: {PM_LIMIT} deg limit")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=80)
 
