@@ -52,13 +52,14 @@ second conversion after power-up.
 | Tref at 0.4 V, test pin on | 2.736 us | 5.431 us |
 
 Each end is the lowest or highest of the five corner runs below, widened by the guard bands in this
-table. The Tref guard for the threshold is turned into time through each run's own slope at Vref
+table. A good fast die at 27 C (tester_ff) gives 313 counts with the pin off, 287 with it on and
+Tref of 2.801 us, so it lies 5 counts, 4 counts and 65 ns inside the lower ends. The Tref guard for the threshold is turned into time through each run's own slope at Vref
 (time constant times 2 mV over 0.4 V), which gives 21 ns at the fast corners and 39 ns at the slow
 ones.
 
 | Guard | Count | Tref | Reason |
 |---|---|---|---|
-| mismatch | 1 % | 1 % | CI's eight tmode samples at typical gave 0.02 to 0.85 % error, and the window's own samples stay within it (below) |
+| mismatch | 1 % | 1 % | CI's eight tmode samples at typical lay 0.02 to 0.85 % from the equation, and the window's own samples stay within 1 % (below) |
 | quantisation | 1 count | | the synchronised trip lands on either side of a clock edge |
 | time | | 10 ns | one sample of the 100 MS/s digitizer, for the time base and the interpolated crossing |
 | threshold | | 2 mV at Vref | vref12 set to 0.1 % (0.4 mV at Vref), 1 mV of digitizer offset and 0.5 mV rms of noise at the crossing |
@@ -136,9 +137,9 @@ Ctest) as schematics. The pad cell is not in the test-mode deck. `make window` r
     signoff sim tester/window.toml tmode_tester --corner tester_tt --samples 8 -j 2 --out build/window/mismatch
     python3 tester/window.py build/window
 
-R, Cint and Ctest are the bench's own measures on twin instances. The crossings of slow transistors
-with fast passives and of fast transistors with slow passives cost two runs each and give the same
-counts as the corners with the same passives, so the window's ends are set by the passives.
+R, Cint and Ctest are the bench's own measures on twin instances. The two crossings (slow
+transistors with fast passives, fast with slow) add four runs and give the same counts as the
+corners with the same passives, so the window's ends are set by the passives.
 
 | Corner | Transistors | Passives | R (kohm) | Cint (pF) | Ctest (pF) | Count, pin off | Count, pin on | Tref (us) | Time constant (us) | Plateau (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -180,4 +181,4 @@ exponential discharge and the end phase, twice in one record.
 | window ends | the ends come from the lowest and highest runs, each with its own guard |
 | window from run folders | window.py on generated run folders writes the expected window, and it fails with no window.txt on a run without a count, with err or ovf set, with no mismatch samples, with no tester_tt run, or with a garbled waveform |
 
-The tests run in about 5 s and simulate nothing. The window runs are not in CI.
+The tests take about 7 s (12 s of CPU time) and simulate nothing. The window runs are not in CI.
