@@ -126,18 +126,26 @@ def garble(kind, time, volts):
     elif kind == "stays below vref":
         volts *= 0.45
     elif kind == "dump before the crossing":
-        volts[volts < 0.45] = np.where(volts[volts < 0.45] > 0.05, 0.0, volts[volts < 0.45])
+        volts[(volts > 0.05) & (volts < 0.45)] = 0.0
     return time, volts
 
 
-GARBLED = ["time repeats", "time falls", "not a number", "ends before the crossing", "no plateau",
-           "never discharges", "stays below vref", "dump before the crossing"]
+GARBLED = {
+    "time repeats": "time does not rise",
+    "time falls": "time does not rise",
+    "not a number": "not a number",
+    "ends before the crossing": "record ends",
+    "no plateau": "no plateau",
+    "never discharges": "record ends",
+    "stays below vref": "never rises above Vref",
+    "dump before the crossing": "not resolved",
+}
 
 
 @pytest.mark.parametrize("kind", GARBLED)
 def test_garbled_waveform_fails(kind, tmp_path):
     time, volts = garble(kind, *waves.record()[:2])
-    with pytest.raises(WaveformError):
+    with pytest.raises(WaveformError, match=GARBLED[kind]):
         analyse(time, volts, 0.4)
 
     waves.write_wrdata(tmp_path / "atest.txt", time, volts)
