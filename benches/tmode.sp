@@ -5,6 +5,8 @@
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ps_core_cosim"]
 .param tmode_pin={vddd}
 .param atest_pin=0
+.param atest_rload=1g
+.param atest_cload=1p
 .param tstop=21u
 .param vmid=0.8
 .param slew=0.1e6
@@ -15,13 +17,13 @@ aff1 d_one d_done d_zero d_zero d_q1 d_nq1 dff
 aff2 d_q1 d_done d_zero d_zero d_q2 d_nq2 dfflate
 adacs [d_q2] [finished] dacb
 
-* open pad and test pin, each 1 Gohm and 1 pF to ground
+* open pad and test pin, each 1 Gohm and 1 pF to ground unless a tester run gives the pin its load
 * The pad cell is left out: on a pad this lightly loaded, its clamp diodes stall the transient in
 * the supply ramp, and the bench does not reach the pad in test mode.
 rpadopen padpin 0 1g
 cpadopen padpin 0 1p
-ratestopen atest 0 1g
-catestopen atest 0 1p
+ratestopen atest 0 {atest_rload}
+catestopen atest 0 {atest_cload}
 
 * twins: discharge path with the rdis switch on, Cint and Ctest
 * R is read from its current at vmid, the capacitors from their current on a ramp of slew V/s.
