@@ -59,8 +59,8 @@ simulated as schematics, with estimated wire loads on the routes between blocks.
 ## Set-up
 
 The project needs the machine's tools: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
-Verilog 13 (also as ngspice's d_cosim library), Magic and Netgen, Python 3 with pytest, gdstk and the
-klayout module, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run
+Verilog 13 (also as ngspice's d_cosim library), Magic and Netgen, the kit's OpenROAD flow under `$FLOW_HOME`, Python 3 with pytest, numpy, gdstk and
+the klayout module (and matplotlib for the plots of `make linearity` and `make window`), and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run
 whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`.
 
@@ -92,7 +92,8 @@ These run outside CI, and their results are recorded in doc/:
 | make logic | the logic bench and reset test in Icarus | under a minute | doc/ps_core.md |
 | make flow | the OpenROAD flow of ps_core and its timing session | 2 minutes | doc/ps_core.md |
 | make linearity | the model bench at four corners, then the model from 20 to 70 pF | 4 minutes | doc/linearity.md |
-| make window | test-mode runs at 27 C, the Tref extraction and the pass window | WINDOW_TIME | doc/production_test.md |
+| python3 doc/plots.py | the datasheet's curves from those runs (`python3 doc/plots.py --help`) | seconds | doc/datasheet.md |
+| make window | test-mode runs at 27 C, the Tref extraction and the pass window | 36 minutes on 2 cores | doc/production_test.md |
 | make crossings | each block's shortest bench at the range crossings | over half an hour | doc/crossings.md |
 
 ## Layout of the repository

@@ -165,8 +165,9 @@ cells and nets, early and late.
 The real-number model (model/ps_afe.sv) takes every parameter from short block runs of the same
 netlist at each corner, and agrees with the transistors on Tref within 0.17 % at 20, 30 and 70 pF at
 every corner (doc/linearity.md). The curve below runs it with ps_core from 20 to 70 pF in 1 pF steps
-(`make linearity`), and the points are transistor conversions at 30 pF (the convert bench) and 70 pF
-(conv). The count follows the equation within one count everywhere. Because the conversion is
+(`make linearity`), and the points are transistor conversions at 30 pF (the convert bench,
+`signoff sim benches/convert.toml convert --at cext=30p` at the four corners) and 70 pF (conv, CI run).
+At 30 pF the transistors give 468, 693, 473 and 396 counts, exactly the model's counts. The count follows the equation within one count everywhere. Because the conversion is
 logarithmic, the slope falls from 13 to 28 counts/pF at 20 pF to 2.4 to 5.6 counts/pF at 70 pF.
 
 ![Count against Cext at the four corners: model (lines) and transistors (points)](count_cext.png)
@@ -197,3 +198,46 @@ The drawn comparator, with its input pair in common centroid between dummies:
 
 ![Drawn comparator](layout_comparator.png)
 
+## Production test
+
+Each die is tested in test mode at 27 C with the pad open. tmode steers the charge and share switches
+to the on-chip 30 pF, and atest_en routes Vint to the atest pin, where the tester digitizes the share
+plateau and the discharge. tester/tref.py extracts Tref from that record, from the end of the plateau
+to the crossing of 0.4 V. The tester holds the count and Tref to the window below, which `make
+window` derives from test-mode runs at 27 C with slow, typical and fast transistors and passives
+(tester/window.toml, extracted core), widened by guard bands for mismatch, quantisation and the
+tester's own accuracy. doc/production_test.md gives the procedure, the runs and the guard bands.
+
+| Measure | Low | High |
+|---|---|---|
+| count, test pin off | 308 | 643 |
+| count, test pin on (1 Mohm, 5 pF) | 283 | 552 |
+| Tref at 0.4 V, test pin on | 2.736 us | 5.431 us |
+
+A good fast die at 27 C gives 313 counts with the pin off, 287 with it on and a Tref of 2.801 us, inside
+the window. The window is not taken from the four sign-off corners, since their only fast passives
+are at -40 C. The tester's 1 Mohm input lies across R while atest_en is high and lowers the count by
+8 to 14 %, so the window with the pin on holds for that load only.
+
+## Error flags
+
+| Flag | Set when | Count | Typical cause |
+|---|---|---|---|
+| err | the comparator is already low on the first discharge cycle, because the shared level is below Vref | 0 | an open electrode, or one shorted to ground; any Cext below about 10 pF |
+| ovf | the counter reaches 2047 with the comparator still high | 2047 | a discharge far too slow, such as an open R path or a comparator stuck high |
+
+Both flags are written with the count at the end of each conversion, so one good conversion clears
+them. Note that a large electrode cannot set ovf: Tref never exceeds R·Cint·ln(Vcp/Vref), about
+9.7 us or 980 counts at typical, whatever Cext is. An electrode above the range charges only partly
+in the 600 ns charge phase and gives a count that depends on the conversion before.
+
+## Figures not met
+
+| Figure | Status | Reason |
+|---|---|---|
+| Vcharge error, peak charge current and Vcp overshoot at ss_hot (charge) | no result | the charge bench's transient stalls 2 ns after charge is asserted, on a protection diode of the kit's pad cell at 125 C, before the buffer responds. Three attempts are recorded in doc/failures.md. The conv bench passes the same charge phase at ss_hot with a residual of 0.03 mV. Best figures at the other corners: 0.11 mV, 1.25 mA and 84.7 mV |
+| Vcp overshoot over 8 mismatch samples (charge) | not in CI | sample 1 crawled to the 30-minute limit, the other seven gave 62.6 to 67.9 mV against 100 mV |
+| switch gates with both supplies ramping together | listed | ps_lsup outputs reach 0.69 to 1.02 V while vdda passes 0.83 to 1.24 V with vddd under 0.46 V. Every node is at ground then, and the pad switches stay under 0.16 V |
+
+The eight-channel front end with per-channel phase timing is the next step and is not part of this
+IP.
