@@ -31,6 +31,12 @@ sg13g2_stdcell at 1.08 to 1.32 V, from -40 to 125 C.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the
 conversion and its timing, the results at each corner, the production test and the curves.
 
+In the last CI run, `signoff run signoff/pocketsense_core.toml` ended SIGNOFF PASS, and `signoff run
+signoff/pocketsense.toml` ended SIGNOFF OPEN with 35 of 38 rows met. The three open rows are the charge
+bench's figures at ss_hot, whose transient stalls on a protection diode of the kit's pad cell at
+125 C. They stand on `signoff/pending` with the other listed items, and the datasheet gives each
+figure not met with its reason.
+
 ## What the count means
 
 The count follows R and Cint, which move with the process and the temperature. At 70 pF it runs

@@ -143,6 +143,28 @@ Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.85 % from the e
 The buffer is designed for 60 deg of phase margin at every load and operating point, against the
 55 deg limit. Its margin while sourcing stays above 61.9 deg over 8 mismatch samples at tt.
 
+### Drawn core
+
+The seven drawn cells (ps_bias, ps_comp, ps_lsdown, ps_swshare, ps_swdis, ps_rdis and ps_cint) are
+checked alone by `signoff run signoff/pocketsense_core.toml`: zero DRC errors and an LVS match for
+each, and a comparator-delay bench of drawn cells only, in which 70 pF behind 500 ohm is shared onto
+Cint and discharged through the rdis switch and R into the comparator and the level-down shifter.
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| comparator delay, drawn cells extracted (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
+| comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 0.84 mV | | | |
+
+| Cell | Area (um2) |
+|---|---|
+| ps_bias | 1233 |
+| ps_comp | 1339 |
+| ps_lsdown | 96 |
+| ps_swshare | 302 |
+| ps_swdis | 247 |
+| ps_rdis | 1099 |
+| ps_cint | 29211 |
+
 ### Logic
 
 ps_core runs its own benches in Icarus with the real-number model, and the kit's stock OpenROAD

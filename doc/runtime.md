@@ -23,3 +23,18 @@ seven drawn cells extracted) and `signoff run signoff/pocketsense_core.toml` (DR
 seven cells, the core's cdelay and offset benches and both layout faults, under a minute). The charge
 bench at ss_hot ends at once with "timestep too small", so it costs no time. On a 2-core machine the
 same work should take about 45 minutes.
+
+## With the model, the logic and the production test
+
+One whole `.ci/run` on a clean clone of main with an empty HOME, on this machine's 8 cores, took
+17 min 34 s of wall time and 109 core-minutes (108 min 13 s user and 56 s system time). Besides the
+work above it now runs the model bench at four corners (about 50 s of CPU each), the logic bench and
+reset test (under 20 s), the OpenROAD flow of ps_core on 2 threads (about 100 s wall, 2 CPU-minutes),
+and two more planted faults: the logic fault reruns the logic bench, and the ps_testmux fault reruns
+the switches bench at four corners (about 70 s each). pytest now runs 68 tests in 10 s. The spec
+group of `signoff run signoff/pocketsense.toml` took 887 s and its faults 128 s. On a 2-core machine
+the same work should take about 55 minutes.
+
+The runs outside CI took, on this machine: `make convert` about 5 minutes on one core, `make
+linearity` 4 minutes, `make window` 36 minutes of wall time and 65 CPU-minutes on 2 cores (15 test-mode
+runs, 8 of them mismatch samples), and `make flow` about 2 minutes.
