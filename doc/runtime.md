@@ -38,3 +38,13 @@ the same work should take about 55 minutes.
 The runs outside CI took, on this machine: `make convert` about 5 minutes on one core, `make
 linearity` 4 minutes, `make window` 36 minutes of wall time and 65 CPU-minutes on 2 cores (15 test-mode
 runs, 8 of them mismatch samples), and `make flow` about 2 minutes.
+
+## Release run
+
+`signoff run signoff/pocketsense.toml --release`, run once on the clean clone after CI, took 16 min
+46 s of wall time and 102 core-minutes, and ended SIGNOFF FAIL (exit 1). The spec group met 35 of 38
+rows. The three rows that failed are vcharge_settle, charge_overshoot and charge_slew_current, which
+give no value at ss_hot because the charge bench's transient stops with "Timestep too small" at
+1.002 us on the pad cell. Under --release a pending row does not excuse a failure, and these rows carry
+no out_of_reach record in the locked limits, so no release can be cut while they stand. The goal
+(total_power_mw 5.78 mW) and the three planted faults passed.
