@@ -1,4 +1,4 @@
-* Channel testbench shared by conv and tmode
+* Channel testbench shared by conv, tmode and convert
 * The deck gives the model "core" of the d_cosim instance, since only the deck sees $ROOT.
 
 .param tclk=10n
