@@ -1,4 +1,7 @@
-* charge: buffer, string, charge switch and pad cell into 70 pF behind 500 ohm
+* charge: buffer, string, charge switch and pad cell into 70 pF behind rser
+
+* rser is the electrode's series resistance, v0 the electrode's start level
+.param rser=500 v0=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -20,12 +23,12 @@ rph ph_src ph_a 50
 xbph ph ph_a vddd 0 sg13g2_buf_1
 xls vdda vddd 0 ph en ps_lsup
 
-* charge switch, pad cell and electrode from 0 V
+* charge switch, pad cell and electrode from v0
 xsw vdda 0 en vcp pad ps_swcharge
 xpad 0 vddd 0 vdda pad padres sg13g2_IOPadAnalog
-relec pad elec 500
+relec pad elec {max(rser, 1m)}
 celec elec 0 70p
-.ic v(elec)=0 v(pad)=0
+.ic v(elec)={v0} v(pad)={v0}
 
 * The pad cell ties the body of its resistors to a global substrate node.
 .global sub!
