@@ -40,11 +40,7 @@ flow:
 CEXT ?= 70p
 
 convert: rtl layout
-	@echo "converting $(CEXT) at typical, about 5 minutes"
-	@mkdir -p $(BUILD)
-	@signoff sim benches/convert.toml convert --corner tt --at cext=$(CEXT) \
-		--out $(BUILD)/convert > $(BUILD)/convert.log 2>&1 || { cat $(BUILD)/convert.log; exit 1; }
-	@python3 benches/convert_report.py $(BUILD)/convert
+	@python3 benches/convert.py $(CEXT)
 
 # Tester's pass window, outside CI: test mode at 27 C with slow, typical and fast devices and passives
 WINDOW_CORNERS := tester_ss,tester_tt,tester_ff,tester_ss_fastrc,tester_ff_slowrc
@@ -84,9 +80,13 @@ linearity: rtl layout
 	python3 model/linearity.py $(BUILD)/linearity/runs/spec/model $(BUILD)/linearity/linearity.csv \
 		doc/linearity.png | tee $(BUILD)/linearity/summary.txt
 
+# Every sign-off configuration in signoff/, as CI runs them
+signoff: rtl rules
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
 test: rtl rules
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -38,12 +38,65 @@ adacs [d_q2] [finished] dacb
 .csparam ratio_cs={ratio_nom}
 
 .control
-save v(phc) v(l_phr) v(xafe.hv_rdis) v(cmp_core) v(done) v(xafe.vint) v(xafe.vref)
+save v(phc) v(phs) v(phd) v(l_phr) v(xafe.hv_rdis) v(cmp_core) v(done) v(xafe.vint) v(xafe.vref)
 + v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(l_err) v(l_ovf) v(finished)
-stop when v(finished) gt 0.6
-tran 2n $&tstop_cs 0 5n
 let th = vddd_cs / 2
 let thh = vdd_cs / 2
+
+* progress line every 0.5 us of simulated time, until 20 ns after the second done
+let tnext = 0.5u
+stop when time > $&tnext
+stop when v(finished) > 0.6
+tran 2n $&tstop_cs 0 5n
+let started = 0
+let discharges = 0
+let in_discharge = 0
+let going = 1
+while going
+  let last = length(time) - 1
+  let tnow = time[last]
+  let tnow_us = tnow * 1e6
+  set phase = "between phases"
+  if v(phc)[last] > th
+    set phase = charge
+    let started = 1
+  end
+  if v(phs)[last] > th
+    set phase = share
+  end
+  if v(l_phr)[last] > th
+    set phase = discharge
+    let in_discharge = 1
+  else
+    if in_discharge
+      let discharges = discharges + 1
+    end
+    let in_discharge = 0
+  end
+  let conversion = discharges + 1
+  if discharges > 1
+    let conversion = 2
+    set phase = "done"
+  end
+  if started
+    echo "progress: $&tnow_us us simulated, conversion $&conversion of 2, $phase"
+  else
+    echo "progress: $&tnow_us us simulated, power-up and reset"
+  end
+  if v(finished)[last] > 0.6
+    let going = 0
+  end
+  if tnow > tstop_cs - 1n
+    let going = 0
+  end
+  if going
+    delete all
+    let tnext = tnow + 0.5u
+    stop when time > $&tnext
+    stop when v(finished) > 0.6
+    resume
+  end
+end
 
 * counted conversion
 meas tran tcharge when v(phc)=th rise=2
@@ -72,6 +125,8 @@ let delay = (tgate - tstart) + (tstop_core - tcross)
 let tref = r_cs * cint_cs * ln(ratio_cs * cext_cs / (cext_cs + cint_cs))
 let count_eq = (tref + delay) / tclk_cs
 let t_conv = (tdone - tcharge) * 1e6
+meas tran vshare find v(xafe.vint) at=$&tgate
+let tref_us = (tcross - tgate) * 1e6
 let cext_pf = cext_cs * 1e12
 let delay_ns = delay * 1e9
 
@@ -82,5 +137,7 @@ echo "err = $&err"
 echo "ovf = $&ovf"
 echo "t_conv_us = $&t_conv"
 echo "delay_ns = $&delay_ns"
+echo "tref_us = $&tref_us"
+echo "vshare_v = $&vshare"
 .endc
 .end
