@@ -1,6 +1,7 @@
 """Runs the convert bench at typical for one capacitance, shows its progress and prints the result."""
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -101,6 +102,8 @@ def main():
     run_folder = out / "spec" / "convert" / f"tt_cext_{cext}"
     live_log = run_folder / "run.log"
     out.parent.mkdir(parents=True, exist_ok=True)
+    # signoff empties the folder itself, but the log of an earlier run must not be read meanwhile
+    shutil.rmtree(out, ignore_errors=True)
 
     print(f"converting {cext} at typical, one discarded conversion and one counted")
     print(f"  live log   {live_log.relative_to(ROOT)}")
