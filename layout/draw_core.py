@@ -32,6 +32,10 @@ DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0), (32, 0), (10, 2), (36, 2), (126, 2)
 
 GRID = 0.005
 
+# comparator unit orders: A and B are the two halves of the input pair and of the mirror load, D a dummy
+PAIR_ORDER = "DABBAABBAD"
+LOAD_ORDER = (("l2", "DBAD"), ("l1", "DABD"))
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -349,14 +353,14 @@ def ps_comp():
 
     # mirror load, common centroid in two rows with dummies at the ends
     load = {}
-    for row, y, order in (("l2", y_l2, "DBAD"), ("l1", y_l1, "DABD")):
+    for (row, order), y in zip(LOAD_ORDER, (y_l2, y_l1)):
         for index, kind in enumerate(order):
             unit = place(cell, "nmosHV", 7.4 * index, y, w="6u", l="6u", ng="1")
             load.setdefault((row, kind), []).append(unit)
 
     # input pair, common centroid in one row with dummies at the ends
     pair = {}
-    for index, kind in enumerate("DABBAABBAD"):
+    for index, kind in enumerate(PAIR_ORDER):
         unit = place(cell, "pmosHV", 2.28 * index, y_p1, w="10u", **hv_p)
         pair.setdefault(kind, []).append(unit)
 

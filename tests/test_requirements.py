@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # Modules that come with the machine's kit, not from a registry
 KIT_MODULES = {"sg13g2_pycell_lib", "pya"}
 
+# Packages whose import name differs from their name in the registry
+PACKAGE_OF = {"PIL": "pillow"}
+
 
 def sources():
     return [path for path in ROOT.rglob("*.py")
@@ -40,7 +43,7 @@ def test_every_imported_package_is_listed():
         wanted |= imported(path)
     wanted -= set(sys.stdlib_module_names) | local | KIT_MODULES
     assert wanted, "no third-party import found, so the scan read nothing"
-    missing = sorted(name for name in wanted if name.lower() not in listed())
+    missing = sorted(name for name in wanted if PACKAGE_OF.get(name, name).lower() not in listed())
     assert not missing, f"imported but not in requirements.txt: {missing}"
 
 
