@@ -78,22 +78,31 @@ def plot_count(linearity, transistor, out):
     if stray := sorted({row["corner"] for row in points} - set(corners)):
         raise PlotError(f"{transistor}: no model curve for {', '.join(stray)}")
 
-    fig, axes = plt.subplots(figsize=(6, 4))
+    fig, (axes, residue) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
+                                        gridspec_kw={"height_ratios": (3, 1.3)})
     for corner in corners:
         rows = sorted((row for row in model if row["corner"] == corner), key=lambda row: float(row["cext_pf"]))
         cext = [number(row["cext_pf"], linearity) for row in rows]
-        line, = axes.plot(cext, [number(row["count"], linearity) for row in rows], label=f"{corner}, model")
-        axes.plot(cext, [number(row["count_eq"], linearity) for row in rows], ":", color=line.get_color())
+        count = np.array([number(row["count"], linearity) for row in rows])
+        equation = np.array([number(row["count_eq"], linearity) for row in rows])
+        line, = axes.plot(cext, count, linewidth=2.5, alpha=0.5, label=f"{corner}, model")
+        axes.plot(cext, equation, ":", color="black", linewidth=1, zorder=3)
+        residue.plot(cext, count - equation, color=line.get_color(), label=corner)
         measured = [row for row in points if row["corner"] == corner]
         if measured:
             axes.plot([number(row["cext_pf"], transistor) for row in measured],
                       [number(row["count"], transistor) for row in measured], "o", color=line.get_color(),
-                      label=f"{corner}, transistors")
-    axes.set_xlabel("Cext (pF)")
+                      zorder=4, label=f"{corner}, transistors")
+    axes.plot([], [], ":", color="black", linewidth=1, label="equation")
     axes.set_ylabel("count")
     axes.grid(True)
-    axes.legend(fontsize=7)
-    footer(fig, f"model: {Path(linearity).name}; transistors: {Path(transistor).name}; dotted: equation")
+    axes.legend(fontsize=7, ncol=2)
+    residue.axhline(0, color="black", linewidth=0.8)
+    residue.set_ylim(-1.5, 1.5)
+    residue.set_xlabel("Cext (pF)")
+    residue.set_ylabel("model - equation")
+    residue.grid(True)
+    footer(fig, f"model: {Path(linearity).name}; transistors: {Path(transistor).name}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=80)
 
@@ -128,7 +137,7 @@ def plot_trip(folder, out):
     whole.plot(time[shown] - start, vint[shown], label="vint")
     whole.plot(time[shown] - start, vref[shown], label="vref")
     whole.set_xlabel("time from discharge start (us)")
-    whole.set_ylabel("V")
+    whole.set_ylabel("vint and vref (V)")
     whole.grid(True)
     whole.legend(fontsize=8)
 
@@ -143,7 +152,7 @@ def plot_trip(folder, out):
     outputs = near.twinx()
     outputs.plot(offset, cmp_hv[shown], color="C2", label="comparator output (V)")
     outputs.plot(offset, cmp_core[shown], color="C3", label="logic input (V)")
-    outputs.set_ylabel("V")
+    outputs.set_ylabel("comparator and logic input (V)")
     lines = near.get_lines() + outputs.get_lines()
     near.legend(lines, [line.get_label() for line in lines], fontsize=7, loc="lower left")
     footer(fig, f"trip bench at {folder.name}, drawn core extracted: Tref {figures['tref_us']:.3f} us, "
@@ -162,12 +171,16 @@ def plot_atest(root, out):
         runs = window.read_group(Path(root), "pin_on", waveform=True)
     except window.RunError as error:
         raise PlotError(str(error))
+    # Corners with the same passives give nearly the same discharge, so each later curve is drawn
+    # thinner and dashed on top of the earlier ones to keep all five visible.
     fig, axes = plt.subplots(figsize=(7, 3.8))
-    for run in runs:
+    styles = [("-", 4.0), ("--", 2.5), ("-", 1.5), (":", 2.5), ("-.", 1.2)]
+    for index, run in enumerate(runs):
         time, volts = window.read_waveform(run.folder / "tmode_atest.txt")
         start = window.analyse(time, volts, window.VREF)[-1].t_start
         shown = (time > start - 0.4e-6) & (time < start + run.tref + 0.3e-6)
-        axes.plot((time[shown] - start) * 1e6, volts[shown],
+        style, width = styles[index % len(styles)]
+        axes.plot((time[shown] - start) * 1e6, volts[shown], style, linewidth=width,
                   label=f"{run.corner}: count {run.count}, Tref {run.tref * 1e6:.3f} us")
     axes.axhline(window.VREF, color="gray", linestyle=":")
     axes.set_xlabel("time from discharge start (us)")
