@@ -1,9 +1,10 @@
 * ps_comp: two-stage PMOS-input comparator
 .subckt ps_comp vdda vssa inp inn ib out
 
-* Sizes are the choice of sizing/comp_delay.py (tables/comp_delay_sweep.csv):
-* 40 ns from the crossing to out on 42 mV/us at ss_cold, 29 ns on 67 mV/us at tt,
-* 102 uA at tt besides ib, and an estimated offset sigma of 1.2 mV.
+* Sizes are the choice of sizing/comp_delay.py (tables/comp_delay_sweep.csv), whose tables
+* gave 29 ns at tt and 40 ns at ss_cold from the crossing to out. The drawn cell, extracted,
+* takes 40 ns on 67 mV/us at tt and 55 ns on 42 mV/us at ss_cold (cdelay), draws 102 uA at
+* tt besides ib, and has an offset sigma of 1.06 mV over 60 samples (offset).
 
 * bias mirrors
 xmb ib ib vssa vssa sg13_hv_nmos w=2u l=2u                $ about 1 V at 10 uA, inside the bias output's range
