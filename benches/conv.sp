@@ -99,6 +99,21 @@ let res_72_mv = res_72 * 1e3
 let vref_settle = abs(vref_start - vref_end) * 1e3
 let delta = count_72 - count_70
 
+* idle current before the first start, and the time after the supply ramp at which Vcp stays
+* within 2 mV of its idle value
+meas tran idle_a avg i(vdda) from=2.5u to=2.95u
+meas tran vcp_idle find v(xafe.vcp) at=2.95u
+let idle_ma = -idle_a * 1e3
+let k = 0
+let t_ready = 0
+while time[k] < 2.95u
+  if abs(v(xafe.vcp)[k] - vcp_idle) > 2m
+    let t_ready = time[k]
+  end
+  let k = k + 1
+end
+let vcp_ready_us = (t_ready - 1u) * 1e6
+
 echo "count70 = $&count_70"
 echo "count72 = $&count_72"
 echo "count_delta = $&delta"
@@ -109,5 +124,7 @@ echo "charge_res70_mv = $&res_70_mv"
 echo "charge_res72_mv = $&res_72_mv"
 echo "vref_settle_mv = $&vref_settle"
 echo "flags = $&flags"
+echo "idle_ma = $&idle_ma"
+echo "vcp_ready_us = $&vcp_ready_us"
 .endc
 .end

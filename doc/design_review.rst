@@ -53,13 +53,15 @@ first cut with its waveforms.
      - major
      - the pad, ctest and vint node capacitances become model parameters, measured at each
        corner by short runs of the same netlist.
-     - model_tref, not built yet (pending)
+     - model_tref at every corner (the model bench, with the node capacitances measured by
+       block runs of the extracted core); `make linearity` at 20 and 70 pF
    * - R6
      - once ps_comp is drawn, the models configuration runs no DRC, LVS or extraction.
      - major
      - each drawn block gets a configuration of kind analog whose limits are locked before it is
        drawn.
-     - not built yet (pending, with the layouts)
+     - `signoff run signoff/pocketsense_core.toml` in CI (kind analog, limits locked in
+       pocketsense_core.limits.toml): DRC, LVS and extraction of the seven drawn cells
    * - R7
      - vdda ramps while vddd is 0: every level-up latch resolves by mismatch, so charge, share
        and dis can close together and tie vcp to vssa.
@@ -77,9 +79,10 @@ first cut with its waveforms.
      - a tester window derived from the four corners: the only fast-passive corner is at -40 C,
        so a good fast die tested at 27 C counts about 13 % below the window.
      - major
-     - the window procedure will use tmode runs at the tester's temperature with slow, typical
-       and fast passives, as a recorded make target.
-     - not built yet (pending, with the production test procedure)
+     - the window procedure uses tmode runs at the tester's temperature with slow, typical
+       and fast transistors and passives, as a recorded make target.
+     - `make window` (tester/window.toml, five corners at 27 C), recorded in
+       doc/production_test.md; tests/test_tester.py
    * - S2
      - start has no stated timing to clk: an edge inside the setup window can be seen by the edge
        detector and missed by the state flops, so no conversion runs.
@@ -122,4 +125,5 @@ first cut with its waveforms.
        as the comparator's inputs come to balance.
      - minor
      - vref_settle is read at the crossing; the string is cut to 25 kohm.
-     - vref_settle at every corner (ff_cold misses at 0.235 mV, pending with three attempts)
+     - vref_settle at every corner, met with the drawn core extracted (0.104 mV worst, at
+       ff_cold); the schematic core missed at 0.235 mV after three attempts (doc/failures.md)
