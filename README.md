@@ -40,11 +40,12 @@ figure not met with its reason.
 ## What the count means
 
 The count follows R and Cint, which move with the process and the temperature. At 70 pF it runs
-from 571 counts at ff_cold to 1088 at ss_cold, while a 2 pF touch moves it by 5 to 11 counts. A host
-therefore never compares the count with a fixed threshold. It tracks a slowly updated baseline for
-each electrode and detects a touch as a fast rise above it. The test mode's count on the on-chip
-30 pF gives each die its own reference, and the ratio of an electrode's count to it removes most of
-the R·Cint spread.
+from 571 counts at ff_cold to 1088 at ss_cold over the four sign-off corners, and down to 390 at the
+fast-and-hot crossing (fast transistors and passives, 125 C, 3.0 V; doc/crossings.md). A 2 pF touch
+moves it by 5 to 11 counts at the corners and by 3 at that crossing. A host therefore never compares
+the count with a fixed threshold. It tracks a slowly updated baseline for each electrode and detects
+a touch as a fast rise above it. The test mode's count on the on-chip 30 pF gives each die its own
+reference, and the ratio of an electrode's count to it removes most of the R·Cint spread.
 
 ## Design
 

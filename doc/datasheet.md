@@ -32,22 +32,37 @@ supply enters the count.
 
 ## Pins
 
-| Pin | Direction | Domain | Function |
-|---|---|---|---|
-| vdda, vssa | supply | 3.3 V | analog supply and the one ground |
-| vddd | supply | 1.2 V | core logic and the low side of the level shifters |
-| vref12 | in | analog | 1.2 V reference, high impedance |
-| pad | inout | analog | electrode, on the pad terminal of sg13g2_IOPadAnalog |
-| atest | out | analog | Vint while atest_en is high, held at vssa otherwise |
-| clk | in | vddd | 100 MHz count clock |
-| rst_n | in | vddd | asynchronous reset, active low |
-| start | in | vddd | a rising edge starts one conversion |
-| tmode | in | vddd | high: the on-chip 30 pF replaces the pad |
-| atest_en | in | vddd | high: Vint is routed to atest |
-| count[10:0] | out | vddd | last count, held until the next done |
-| done | out | vddd | one-cycle pulse when count is valid |
-| ovf | out | vddd | the counter reached 2047 with no trip |
-| err | out | vddd | the comparator was low when discharge began |
+The IP is delivered as two blocks: ps_afe, the analog front end (circuits/ps_afe.sp with its leaf
+cells), and ps_core, the sequencer and counter (rtl/ps_core.sv). ps_core's phase and mode outputs
+drive ps_afe's inputs of the same names, and ps_afe's cmp drives ps_core's cmp. Each of these nets
+crosses from vddd logic into ps_afe, so ps_afe's level shifters take them at vddd levels. In our
+benches every such net is driven by a kit cell (sg13g2_buf_1) at vddd.
+
+| Block | Pin | Direction | Domain | Function |
+|---|---|---|---|---|
+| ps_afe | vdda | supply | 3.3 V | analog supply |
+| ps_afe | vssa | supply | ground | the one ground of the analog and logic parts |
+| ps_afe | vddd | supply | 1.2 V | low side of the level shifters |
+| ps_afe | vref12 | in | analog | 1.2 V reference, high impedance (the gate of the buffer) |
+| ps_afe | pad | inout | analog | electrode, to the pad terminal of sg13g2_IOPadAnalog |
+| ps_afe | atest | out | analog | Vint while atest_en is high, held at vssa otherwise |
+| ps_afe | ph_charge, ph_share, ph_rdis, ph_dis | in | vddd | switch phases from ps_core |
+| ps_afe | tmode, atest_en | in | vddd | from ps_core's tmode_q and atest_en_q |
+| ps_afe | cmp | out | vddd | comparator output, high while Vint is above Vref |
+| ps_core | clk | in | vddd | 100 MHz count clock |
+| ps_core | rst_n | in | vddd | asynchronous reset, active low |
+| ps_core | start | in | vddd | a rising edge starts one conversion |
+| ps_core | cmp | in | vddd | from ps_afe's cmp |
+| ps_core | tmode | in | vddd | high: the on-chip 30 pF replaces the pad |
+| ps_core | atest_en | in | vddd | high: Vint is routed to atest |
+| ps_core | ph_charge, ph_share, ph_rdis, ph_dis | out | vddd | switch phases, to ps_afe |
+| ps_core | tmode_q, atest_en_q | out | vddd | the modes held through a conversion, to ps_afe |
+| ps_core | count[10:0] | out | vddd | last count, held until the next conversion ends |
+| ps_core | done | out | vddd | one-cycle pulse after count is valid |
+| ps_core | ovf | out | vddd | the counter reached 2047 with no trip |
+| ps_core | err | out | vddd | the comparator was low when discharge began |
+
+ps_core's own supply and ground are the standard-cell rails (vddd and vssa).
 
 ## Operating conditions
 
@@ -60,6 +75,44 @@ supply enters the count.
 | clk frequency | | 100 | | MHz |
 | electrode capacitance Cext | 20 | | 70 | pF |
 | electrode series resistance | 0 | | 500 | ohm |
+
+## Absolute maximum ratings
+
+No stress test of this IP was run. The limits below are the kit's own device ratings, which every
+pin must respect, from the SG13G2 Process Specification (Rev. 1.2, sections 2.1, 2.4 and 2.5) and the
+pad cell's netlist in the kit's sg13g2_io library.
+
+| Parameter | Limit | Source |
+|---|---|---|
+| vdda to vssa, and any ps_afe node on thick-oxide devices | 3.3 V of gate-source voltage at 27 C, as the condition of the thick-oxide tables (NMOS for a drawn length of 0.6 um or more, PMOS 0.5 um or more) | Process Specification, 2.4 HV-NMOS and 2.5 HV-PMOS |
+| drain to source, thick-oxide MOS | 5.3 V (the lowest breakdown voltage) | the same sections |
+| vddd to vssa | 1.65 V of gate-source voltage at 125 C | Process Specification, 2.1 NMOS |
+| drain to source, thin-oxide NMOS | 2.0 V (the lowest breakdown voltage) | the same section |
+| well junctions | 12 V | 2.4 and 2.5 |
+| pad and atest | vssa to vdda, beyond which the pad cell's clamp diodes conduct | sg13g2_IOPadAnalog in the kit's IO netlist |
+
+Note that the specification runs vdda up to 3.6 V, above the 3.3 V that heads the process
+specification's thick-oxide tables, and that the switches, shifters and many other NMOS devices here
+are drawn at the kit's shortest thick-oxide length of 0.45 um. The kit's models were run at 3.6 V at
+every corner, but the kit's documents on this machine give no lifetime figure there, so a product
+must have the thick-oxide rating at 3.6 V confirmed before it relies on that end of the range.
+
+## ESD protection
+
+The electrode pin is the kit's analog pad cell, sg13g2_IOPadAnalog, with iovdd on vdda and vdd on
+vddd. By the kit's IO netlist it holds, between the pad and iovss, twenty gate-grounded thick-oxide
+NMOS fingers (0.6 um by 4.4 um each) and two dantenna diodes (27.78 um by 1.26 um), and between the
+pad and iovdd forty thick-oxide PMOS fingers held off (0.6 um by 6.66 um) and two dpantenna diodes.
+A secondary stage of a 2-square rppd (about 600 ohm) and two small diodes leads to its padres
+terminal.
+
+The charge and share switches connect at the pad terminal, not at padres, because the 600 ohm of the
+secondary stage in the charge path alone would break the 600 ns charge row (review R3). Their
+junctions are therefore protected by the primary clamps alone, and the chip's supply pads must carry
+the rail clamps (the kit's sg13g2_IOPadIOVdd and sg13g2_IOPadVdd hold RC-triggered clamps). The
+kit's layout rules (SG13G2 Layout Rules Rev. 0.4, section 6.8, ESD Protection Devices) refer to
+separate ESD documents for the protection level. Those are not part of the kit on this machine, so
+this datasheet gives no HBM or CDM figure.
 
 ## Conversion
 
@@ -94,7 +147,9 @@ taken its two synchroniser cycles off.
 ### What the count means
 
 The count follows R and Cint, which move with the process and temperature. At 70 pF it runs from
-571 counts (ff_cold) to 1088 (ss_cold), while a 2 pF touch moves it by 5 to 11. A host must therefore
+571 counts (ff_cold) to 1088 (ss_cold) over the sign-off corners, and down to 390 at the fast-and-hot
+crossing (ff_hot_low, doc/crossings.md). A 2 pF touch moves it by 5 to 11 counts at the corners and
+by 3 at that crossing, the thinnest step anywhere in the ranges. A host must therefore
 never compare the count with a fixed threshold. It tracks a slowly updated baseline for each electrode
 and detects a touch as a fast rise above that baseline. The test mode's count, taken on the on-chip
 30 pF, gives a reference for each die and each temperature: the ratio of an electrode's count to the
