@@ -4,8 +4,9 @@ Design review of the channel
 The architecture was reviewed against the specification and the locked limits before any
 circuit was drawn up. Each finding below is a failing case worked by hand from the kit's device
 parameters, with the fix that went into the first circuit and the bench or row that covers it.
-S1 and S2 come from a second reading of the architecture, and R9 to R13 from a reading of the
-first cut with its waveforms.
+S1 and S2 come from a second reading of the architecture, R9 to R13 from a reading of the
+first cut with its waveforms, and R14 to R16 from a reading of the built channel before its
+release.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +128,24 @@ first cut with its waveforms.
      - vref_settle is read at the crossing; the string is cut to 25 kohm.
      - vref_settle at every corner, met with the drawn core extracted (0.104 mV worst, at
        ff_cold); the schematic core missed at 0.235 mV after three attempts (doc/failures.md)
+   * - R15
+     - charge at ss_hot stops 1.96 ns after charge is asserted. The kit's dantenna (dio_ss) in the
+       pad cell's secondary protection steps its reverse current 1000-fold at 0.103 V in ngspice
+       (0.39 to 379 pA at 125 C), and its 0.7 us transit time turns the step into a charge step
+       that the small diode behind 110 kohm cannot take. Without that diode, in a scratch copy,
+       the bench gives 0.56 mV, 74 mV and 1.36 mA.
+     - verification
+     - vcharge_settle, charge_slew_current and charge_overshoot stay pending at ss_hot with
+       reasons that start with 'tool:'. The same bench from 0.2 V at ss_hot stands in, with
+       limits cut by the smaller step (1.8 mV, 90 mV, 0.8 mA). The kit's cell is not changed.
+     - own rows vcharge_settle_from_0v2, charge_slew_current_from_0v2, charge_overshoot_from_0v2
+       (0 and 500 ohm) and charge_overshoot_from_0v2_mismatch; the other corners from 0 V in the
+       *_from_0v rows; `make crossings` at 125 C from 0.2 V (doc/crossings.md)
+   * - R16
+     - `.ci/run` on a clean clone with an empty HOME and a Python without the project's packages
+       stops in pytest collection, as model/linearity.py imports matplotlib.
+     - blocking
+     - .ci/run installs requirements.txt, and tests/test_requirements.py holds that list to every
+       module the project imports.
+     - `.ci/run` on a clean clone in a fresh virtual environment with an empty HOME
+       (doc/runtime.md)

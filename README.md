@@ -85,8 +85,11 @@ It prints a short result, for example (a run at 47 pF on this machine):
       conversion  6.94 us from charge to done
       log         build/convert/spec/convert/tt_cext_47p
 
-The count sits a few counts above the equation because the pad node's 0.47 pF adds to the
-electrode. Draw the core and check its two own rules, then run the tests and both sign-off
+The count sits a few counts above the equation with nominal values. At 70 pF and tt the conv bench
+counts 703 against 698.5. By the model's parameters at tt (doc/linearity.md), R·(Cint + Cvint) lies
+0.9 % above the nominal 6 us, which is worth about 6 counts there. The pad node's 0.47 pF adds to the
+electrode and gives 1.5 counts, while Cvint keeps about one count's worth of the shared charge. The
+model counts 704, and the transistors sit a count below it. Draw the core and check its two own rules, then run the tests and both sign-off
 configurations (the command that CI runs, about 20 minutes on 8 cores):
 
     make rules

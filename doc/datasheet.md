@@ -57,7 +57,7 @@ benches every such net is driven by a kit cell (sg13g2_buf_1) at vddd.
 | ps_core | atest_en | in | vddd | high: Vint is routed to atest |
 | ps_core | ph_charge, ph_share, ph_rdis, ph_dis | out | vddd | switch phases, to ps_afe |
 | ps_core | tmode_q, atest_en_q | out | vddd | the modes held through a conversion, to ps_afe |
-| ps_core | count[10:0] | out | vddd | last count, held until the next conversion ends |
+| ps_core | count[10:0] | out | vddd | last count, latched 3 cycles before done |
 | ps_core | done | out | vddd | one-cycle pulse after count is valid |
 | ps_core | ovf | out | vddd | the counter reached 2047 with no trip |
 | ps_core | err | out | vddd | the comparator was low when discharge began |
@@ -130,11 +130,44 @@ below. Each gap keeps break-before-make at the switch gates after the level shif
 | end | dis | 3, then done |
 
 From the rising edge of start to done a 70 pF conversion takes 7.95 us at typical and 11.80 us at
-ss_cold, the slowest corner. count, ovf and err change together on the edge that ends discharge and
-are held until the next conversion ends, so they can be read from done until the next done. A start
+ss_cold, the slowest corner. count, ovf and err change together on the edge that ends discharge, 3
+cycles before done (see Timing below). A start
 edge during a conversion is ignored, and tmode and atest_en are taken only between conversions, so a
 conversion always finishes in the mode it started in. rst_n is asynchronous and abandons a conversion
 without done, with Cint emptied at once. doc/ps_core.md describes the sequencer in full.
+
+### Timing
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| clk frequency | | 100 | | MHz |
+| start high, and start low between conversions | 3 | | | clk cycles |
+| rising edge of start to ph_charge | 2 | | 3 | clk cycles |
+| count, ovf and err valid before done rises | | 3 | | clk cycles |
+| done high | | 1 | | clk cycle |
+| vdda current between conversions, tt | | 1.54 | | mA |
+| settled supplies to the first valid count, tt | | 16.1 | | us |
+| settled supplies to the first valid count, ss_cold | | 23.8 | | us |
+
+The phase lengths and the count's scale are set for a 100 MHz clock, which is the only frequency the
+benches and the flow were run at (conv at every corner, and the flow at 100 MHz with 6.56 ns of setup
+slack at the slow corner). A slower clock lengthens the charge and share phases and lowers every count
+in proportion, so the host must then scale its baselines. start passes a two-flop synchroniser before
+its edge detector, so a pulse shorter than 3 cycles, or a gap shorter than 3 cycles between two pulses,
+may be missed (review S2).
+
+count, ovf and err are latched together on the clock edge that ends discharge, 3 cycles before done,
+and held until the edge that ends the next conversion's discharge. A host may read them on done, or at
+any time until the next conversion's discharge ends.
+
+Between conversions the channel draws 1.54 mA from vdda at tt, nearly all of it the buffer (1.41 mA),
+which stays on to hold Vcp and Vref (conv, `idle_ma`, averaged over 0.45 us before the first start).
+After power-up, the supply monitor releases the level shifters once both supplies are up, the bias
+starts at once (startup bench, 0 us at every corner), and Vcp settles within 2 mV of its final value
+0.17 us after the 1 us supply ramp ends at tt (conv, `vcp_ready_us`). The first conversion after power-up
+charges the electrode from 0 V and is discarded by every bench, as a host should discard it (review R8).
+The first valid count therefore arrives with the second done, two start-to-done times after Vcp has
+settled: about 16.1 us at tt and 23.8 us at ss_cold.
 
 The count is
 
@@ -209,6 +242,11 @@ Cint and discharged through the rdis switch and R into the comparator and the le
 |---|---|---|---|---|---|
 | comparator delay, drawn cells extracted (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
 | comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 0.84 mV | | | |
+
+Both offset figures are the same extracted ps_comp, each over 30 fixed-seed samples. The offset bench of
+signoff/pocketsense.toml also holds a diode-connected device on the OTA's bias line, which the core's
+bench lacks, so every sample draws its mismatch differently and the two sigmas are two estimates of
+one spread. Taken together, the 60 samples give 1.06 mV.
 
 | Cell | Area (um2) |
 |---|---|
@@ -304,8 +342,9 @@ are at -40 C. The tester's 1 Mohm input lies across R while atest_en is high and
 | ovf | the counter reaches 2047 with the comparator still high | 2047 | a discharge far too slow, such as an open R path or a comparator stuck high |
 
 Both flags are written with the count at the end of each conversion, so one good conversion clears
-them. Note that a large electrode cannot set ovf: Tref never exceeds R·Cint·ln(Vcp/Vref), about
-9.7 us or 980 counts at typical, whatever Cext is. An electrode above the range charges only partly
+them. Note that a large electrode cannot set ovf. Tref never exceeds R·Cint·ln(Vcp/Vref), whatever
+Cext is. That is 9.66 us with the nominal 150 kohm and 40 pF, and 9.75 us or 978 counts with the
+model's tt parameters, which add Cvint to Cint. An electrode above the range charges only partly
 in the 600 ns charge phase and gives a count that depends on the conversion before.
 
 ## Figures not met

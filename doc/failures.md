@@ -185,6 +185,24 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   That run is kept out of signoff/pocketsense.toml, since a sample that crawls costs CI its
   whole 30-minute limit, and stands on signoff/pending as charge_overshoot_mismatch.
 
+## Charge from 0 V on the pad cell's dantenna
+
+- **The mismatch crawl is the same diode as the stall at 125 C.** Run again from 0 V at tt behind
+  500 ohm (`charge --samples 8`, schematic), sample 1 now finishes, while samples 3 and 5 crawl: the
+  time step falls to femtoseconds from 1.07 ns after charge is asserted, with the pad at 0.196 V,
+  where the secondary protection's dantenna steps its reverse current (37 pA at 27 C). In a scratch
+  copy without that dantenna the same samples run through and overshoot by 66.9 mV. The mismatch row
+  now starts the electrode at 0.2 V, above the step, with the 90 mV limit of the ss_hot stand-ins,
+  and gives 57.9 to 64.3 mV over the 8 samples.
+- **A charge from 0 V with no series resistance crawls at tt.** With rser 0 the pad reaches the
+  step within the switch's first nanosecond, and at tt the run had the pad at 0.108 V after 2.08 ns
+  of simulated time. Rows at 0 ohm therefore start from 0.2 V as well.
+- **The 125 C crossings miss the settling and overshoot limits from 0.2 V.** At ff_hot_slowrc behind
+  500 ohm the settling error is 7.9 mV (13.8 mV in one sample) against 1.8 mV, as the buffer sources
+  only 0.86 mA and recovers slowly, and at ff_hot_low it is 1.90 mV with 90.0 and 92.9 mV of
+  overshoot in the two samples against 90 mV (`make crossings`, schematic). With no series
+  resistance the overshoot at the crossings is 134 to 236 mV.
+
 ## Model and logic
 
 - **Every conversion of the first logic bench timed out.** The model set Vcp and Vref in an

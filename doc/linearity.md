@@ -29,7 +29,7 @@ The model bench (model/bench.py, bench `model` in signoff/pocketsense.toml) meas
 | t_cmp | t_cmp_ns | model/blocks.sp | vint crossing Vref on Cint discharging from Vs through R, to the kit buffer after ps_lsdown at vddd/2 |
 | switch resistances | r_charge, r_share, r_test, r_empty | model/blocks_dc.sp | 10 mV across each switch, at Vcp (charge), Vs (share), the worse test switch, 10 mV (dis) |
 
-Each pad and vint ammeter holds its node on the same ramp, so no current crosses the closed share switch and each node's charge is measured alone. The ramp starts at 0.3 V, below every range that the model takes, because at 125 °C the pad cell's clamps stop the time step on a ramp from 0 V. Vs depends on the capacitances measured over ranges that end at Vs, so the script iterates it. The values below are from `make linearity` (run folder build/linearity/runs, bench `model` at 30 pF).
+Each pad and vint ammeter holds its node on the same ramp, so no current crosses the closed share switch and each node's charge is measured alone. The ramp starts at 0.3 V, below every range that the model takes, because at 125 °C the pad cell's clamps stop the time step on a ramp from 0 V. Vs depends on the capacitances measured over ranges that end at Vs, so the script iterates it. The values below are from `make linearity`, which runs the bench `model` at 30 pF at the four corners, on the extracted core.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Note that Vcp settles 0.6 to 1.3 % below 2.0 V (vcp_gain 1.646 to 1.656 against 
 
 In the same run the bench converts 30 pF on the transistors (model/share.sp). ps_afe is driven by PWL phases at vddd in the sequencer's timing, through 50 ohm and kit buffers, with the pad cell and 30 pF behind 500 ohm. Tref runs from the rdis switch gate crossing vdda/2 to vint crossing vref. The model converts the same electrode with ps_core in Icarus (model/ps_afe_tb.sv, one conversion discarded), and its Tref runs from its rdis_on to the fall of its comparator. The row model_tref holds the difference to 2 % at every corner.
 
-`make linearity` also runs the bench at 20 and 70 pF (model/ends.toml, outside CI, parameters taken at that electrode's own share level). All figures are from the run folders build/linearity/runs and build/linearity/ends, on the extracted core.
+`make linearity` also runs the bench at 20 and 70 pF (model/ends.toml, outside CI, parameters taken at that electrode's own share level). All figures below are from that run of `make linearity` (bench `model` of signoff/pocketsense.toml and benches `model20` and `model70` of model/ends.toml, at the four corners), on the extracted core.
 
 | Cext | Corner | Tref transistors (us) | Tref model (us) | Error (%) | Vs transistors (mV) | Vs model (mV) |
 |---|---|---|---|---|---|---|

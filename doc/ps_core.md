@@ -37,7 +37,7 @@ Every output is a register, so no decode glitch reaches a level shifter or a swi
 | DISCHARGE | ph_rdis | count + 3, at most 2048 |
 | FINISH | ph_dis | 3 |
 
-ph_charge rises on the second clock edge after the one that first samples start high (the second synchroniser stage and the edge detector). done is high during the first IDLE cycle after FINISH, and the count was latched 3 cycles before it, on the edge that ends DISCHARGE. A 70 pF conversion at typical (704 counts) therefore takes 793 cycles from ph_charge to done.
+ph_charge rises on the second clock edge after the one that first samples start high (the second synchroniser stage and the edge detector). done is high during the first IDLE cycle after FINISH, and the count was latched 3 cycles before it, on the edge that ends DISCHARGE. A 70 pF conversion at typical therefore takes 793 cycles from ph_charge to done, with the model's 704 counts (model parameters of the tt corner, table below).
 
 ### Count
 
@@ -45,13 +45,13 @@ ph_rdis rises on a clock edge E0. Say cmp falls a time t later. The first edge t
 
 count = floor(t / T), T = 10 ns
 
-with no further fixed offset. In the channel t is Tref plus the shifter delay from ph_rdis to the rdis switch and the comparator's delay from the Vref crossing to the logic. For the real-number model that is t = Tref + t_shift_ns + t_cmp_ns (5 ns and 40 ns at typical).
+with no further fixed offset. In the channel t is Tref plus the shifter delay from ph_rdis to the rdis switch and the comparator's delay from the Vref crossing to the logic. For the real-number model that is t = Tref + t_shift_ns + t_cmp_ns (1.07 ns and 38.9 ns at tt, from the model bench's block runs in doc/linearity.md).
 
 ### Flags
 
 err is set when cmp is already low on the first DISCHARGE cycle, which means Vint was below Vref at the end of GAP2 (an open electrode shares too little charge). The conversion then ends at once with count 0. ovf is set when cmp is still high with the counter at 2047. The conversion ends with count 2047. Both flags are written together with the count at the end of each conversion, so one good conversion clears them.
 
-Note that ovf cannot come from a large electrode. Tref is bounded by R·Cint·ln(Vcp/Vref), about 9.8 µs or 980 counts at typical, whatever Cext is. A very large electrode (2 nF) does not even charge within 60 cycles, so its count depends on the charge left from the conversion before. ovf therefore points at a discharge that is too slow (R open or far too high) or a comparator stuck high.
+Note that ovf cannot come from a large electrode. Tref is bounded by R·Cint·ln(Vcp/Vref) whatever Cext is. That is 9.66 µs with the nominal 150 kohm and 40 pF, and 9.75 µs or 978 counts with the model's tt parameters, which add Cvint to Cint. A very large electrode (2 nF) does not even charge within 60 cycles, so its count depends on the charge left from the conversion before. ovf therefore points at a discharge that is too slow (R open or far too high) or a comparator stuck high.
 
 ## Start, reset and test modes during a conversion
 
