@@ -21,7 +21,8 @@ ccomp vref 0 0.2p
 vph ph_src 0 pulse(0 {vddd} 1u 200p 200p 3u 10u)
 rph ph_src ph_a 50
 xbph ph ph_a vddd 0 sg13g2_buf_1
-xls vdda vddd 0 ph en ps_lsup
+xmon vdda vddd 0 hold ps_supmon
+xls vdda vddd 0 hold ph en ps_lsup
 
 * charge switch, pad cell and electrode from v0
 xsw vdda 0 en vcp pad ps_swcharge

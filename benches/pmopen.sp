@@ -20,7 +20,8 @@ iprobe 0 fb dc 0 ac {ac_i}
 vph ph_src 0 0
 rph ph_src ph_a 50
 xbph ph ph_a vddd 0 sg13g2_buf_1
-xls vdda vddd 0 ph en ps_lsup
+xmon vdda vddd 0 hold ps_supmon
+xls vdda vddd 0 hold ph en ps_lsup
 
 * open charge switch, pad cell and electrode
 xsw vdda 0 en vcp pad ps_swcharge

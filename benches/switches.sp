@@ -6,8 +6,9 @@ vddd vddd 0 {vddd}
 * static controls from shifters
 xbhi in_hi vddd vddd 0 sg13g2_buf_1
 xbho in_lo 0 vddd 0 sg13g2_buf_1
-xlhi vdda vddd 0 in_hi hi ps_lsup
-xllo vdda vddd 0 in_lo lo ps_lsup
+xmon vdda vddd 0 hold ps_supmon
+xlhi vdda vddd 0 hold in_hi hi ps_lsup
+xllo vdda vddd 0 hold in_lo lo ps_lsup
 
 * Ron: each switch carries 10 mV centred on the swept level vsw
 vsw sw 0 dc 1
@@ -68,7 +69,7 @@ xpsh vdda 0 lo pd_node pd_vint ps_swshare
 vdis_clk dis_src 0 pulse(0 {vddd} 50n 200p 200p 2u 4u)
 rdis_clk dis_src dis_a 50
 xbdis dis_in dis_a vddd 0 sg13g2_buf_1
-xldis vdda vddd 0 dis_in en_dis ps_lsup
+xldis vdda vddd 0 hold dis_in en_dis ps_lsup
 xsdis vdda 0 lo en_dis dis_vint dis_rbot ps_swdis
 xcdis dis_vint 0 ps_cint
 xrdis dis_vint dis_rbot 0 ps_rdis
@@ -78,7 +79,7 @@ xrdis dis_vint dis_rbot 0 ps_rdis
 vls_clk ls_src 0 pulse(0 {vddd} 100n 200p 200p 200n 400n)
 rls_clk ls_src ls_a 50
 xbls ls_in ls_a vddd 0 sg13g2_buf_1
-xls vdda vddd 0 ls_in ls_out ps_lsup
+xls vdda vddd 0 hold ls_in ls_out ps_lsup
 xlsl vdda 0 ls_out ls_vcp ls_pad ps_swcharge
 vls_vcp ls_vcp 0 dc 2
 cls_pad ls_pad 0 1p

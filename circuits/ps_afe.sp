@@ -6,13 +6,14 @@ xbias vdda vssa ibota ibcomp ps_bias
 xota vdda vssa vref12 fb ibota vcp ps_ota
 xdiv vcp fb vref vssa ps_refdiv
 
-* level-up shifters, one per phase and static pin
-xlsc vdda vddd vssa ph_charge hv_charge ps_lsup
-xlss vdda vddd vssa ph_share hv_share ps_lsup
-xlsr vdda vddd vssa ph_rdis hv_rdis ps_lsup
-xlsd vdda vddd vssa ph_dis hv_dis ps_lsup
-xlst vdda vddd vssa tmode hv_tmode ps_lsup
-xlsa vdda vddd vssa atest_en hv_atest ps_lsup
+* supply monitor and level-up shifters, one per phase and static pin
+xmon vdda vddd vssa hold ps_supmon
+xlsc vdda vddd vssa hold ph_charge hv_charge ps_lsup
+xlss vdda vddd vssa hold ph_share hv_share ps_lsup
+xlsr vdda vddd vssa hold ph_rdis hv_rdis ps_lsup
+xlsd vdda vddd vssa hold ph_dis hv_dis ps_lsup
+xlst vdda vddd vssa hold tmode hv_tmode ps_lsup
+xlsa vdda vddd vssa hold atest_en hv_atest ps_lsup
 
 * switches, test path and capacitors
 xmux vdda vssa hv_tmode hv_atest hv_charge hv_share en_charge en_share vcp ctest vint atest ps_testmux
@@ -48,4 +49,5 @@ cw_hvtmode hv_tmode vssa 15f
 cw_hvatest hv_atest vssa 15f
 cw_cmphv cmp_hv vssa 10f
 cw_cmp cmp vssa 20f
+cw_hold hold vssa 20f
 .ends ps_afe

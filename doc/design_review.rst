@@ -67,8 +67,11 @@ release.
      - vdda ramps while vddd is 0: every level-up latch resolves by mismatch, so charge, share
        and dis can close together and tie vcp to vssa.
      - minor
-     - ps_lsup holds its output low while vddd is below 0.6 V.
-     - own rows powerup_gates_low at every corner and powerup_gates_low_mismatch over 8 samples
+     - ps_supmon holds every ps_lsup output low until vddd and vdda are both up, with
+       hysteresis.
+     - own rows powerup_gates_low, powerup_supplies_together, powerup_vddd_first and
+       powerup_vdda_first at every corner, powerup_gates_low_mismatch and
+       powerup_orders_mismatch over 8 samples, and the supmon rows
    * - R8
      - conv at ss_cold, 70 then 72 pF in one run: the first conversion charges from 0 V and the
        second from about 1.25 V, so a false step appears while the charge row is missed.

@@ -23,8 +23,9 @@ rref vrefsrc vref12 1k
 * static controls from shifters
 xbhi in_hi vddd vddd 0 sg13g2_buf_1
 xbho in_lo 0 vddd 0 sg13g2_buf_1
-xlhi vdda vddd 0 in_hi hi ps_lsup
-xllo vdda vddd 0 in_lo lo ps_lsup
+xmon vdda vddd 0 hold ps_supmon
+xlhi vdda vddd 0 hold in_hi hi ps_lsup
+xllo vdda vddd 0 hold in_lo lo ps_lsup
 
 * bias, buffer and string, loaded as in ps_afe
 xbias vdda 0 ibota ibcomp ps_bias
@@ -108,7 +109,7 @@ cw_cmp_d cmp_d 0 20f
 vphr phr_src 0 pwl(0 0 6.1u 0 6.1002u {vddd})
 rphr phr_src phr_a 50
 xbphr phr phr_a vddd 0 sg13g2_buf_1
-xlsr vdda vddd 0 phr hv_rdis ps_lsup
+xlsr vdda vddd 0 hold phr hv_rdis ps_lsup
 cw_hvrdis hv_rdis 0 20f
 
 .csparam vdd_cs={vdd}

@@ -9,8 +9,9 @@ vddd vddd 0 {vddd}
 * static controls from shifters
 xbhi in_hi vddd vddd 0 sg13g2_buf_1
 xbho in_lo 0 vddd 0 sg13g2_buf_1
-xlhi vdda vddd 0 in_hi hi ps_lsup
-xllo vdda vddd 0 in_lo lo ps_lsup
+xmon vdda vddd 0 hold ps_supmon
+xlhi vdda vddd 0 hold in_hi hi ps_lsup
+xllo vdda vddd 0 hold in_lo lo ps_lsup
 
 * swept level
 vsw sw 0 dc 1

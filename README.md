@@ -26,6 +26,7 @@ sg13g2_stdcell at 1.08 to 1.32 V, from -40 to 125 C.
                                         |               (steers charge and share to ps_ctest 30 pF)
   ps_core (SV, vddd) <-- cmp -----------+
   ps_core -- ph_charge ph_share ph_rdis ph_dis tmode atest_en --> ps_lsup x6 --> switches, ps_testmux
+  ps_supmon -- hold --> ps_lsup x6 (every output low until vdda and vddd are up)
 ```
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the

@@ -28,6 +28,7 @@ supply enters the count.
                                         |               (steers charge and share to ps_ctest 30 pF)
   ps_core (SV, vddd) <-- cmp -----------+
   ps_core -- ph_charge ph_share ph_rdis ph_dis tmode atest_en --> ps_lsup x6 --> switches, ps_testmux
+  ps_supmon -- hold --> ps_lsup x6 (every output low until vdda and vddd are up)
 ```
 
 ## Pins
@@ -224,7 +225,14 @@ Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.85 % from the e
 | Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.073 mV | 0.058 mV | 0.033 mV | 0.104 mV |
 | comparator delay to the logic input (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
 | bias start-up after the supply ramp (startup) | 5 us | 0 us | 0 us | 0 us | 0 us |
-| highest switch enable, vdda up with vddd at 0 (powerup, own row) | 0.3 V | 0.08 V | 0.07 V | 0.08 V | 0.09 V |
+| highest switch enable, vdda up with vddd at 0 (powerup, own row) | 0.3 V | 0.050 V | 0.054 V | 0.050 V | 0.053 V |
+| the same, both supplies together over 1 and 100 us (powerup, own row) | 0.3 V | 0.060 V | 0.062 V | 0.060 V | 0.063 V |
+| the same, vddd first (powerup, own row) | 0.3 V | 0.060 V | 0.064 V | 0.054 V | 0.064 V |
+| the same, vdda first (powerup, own row) | 0.3 V | 0.061 V | 0.062 V | 0.061 V | 0.063 V |
+| vddd at which the supply monitor lets go (supmon, own row) | 0.6 to 1.0 V | 0.81 V | 0.91 V | 0.70 V | 0.89 V |
+| vdda at which the supply monitor lets go, vddd up (supmon, own row) | 1.5 to 2.7 V | 2.07 V | 2.07 V | 1.83 V | 2.26 V |
+| monitor hysteresis on vddd and vdda (supmon, own rows) | 30 and 50 mV | 67 and 170 mV | 49 and 156 mV | 91 and 188 mV | 52 and 177 mV |
+| supply monitor current (supmon, own row) | 3 uA | 1.02 uA | 1.04 uA | 0.54 uA | 1.88 uA |
 | input noise referred to Cext at 30 pF (noise, .noise estimate) | 0.1 pF, stretch | 0.015 pF | | | |
 | comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 1.25 mV | | | |
 
@@ -353,7 +361,6 @@ in the 600 ns charge phase and gives a count that depends on the conversion befo
 |---|---|---|
 | Vcharge error, peak charge current and Vcp overshoot at ss_hot (charge) | no result | the charge bench's transient stalls 2 ns after charge is asserted, on a protection diode of the kit's pad cell at 125 C, before the buffer responds. Three attempts are recorded in doc/failures.md. The conv bench passes the same charge phase at ss_hot with a residual of 0.03 mV. Best figures at the other corners: 0.11 mV, 1.25 mA and 84.7 mV |
 | Vcp overshoot over 8 mismatch samples (charge) | not in CI | sample 1 crawled to the 30-minute limit, the other seven gave 62.6 to 67.9 mV against 100 mV |
-| switch gates with both supplies ramping together | listed | ps_lsup outputs reach 0.69 to 1.02 V while vdda passes 0.83 to 1.24 V with vddd under 0.46 V. Every node is at ground then, and the pad switches stay under 0.16 V |
 
 The eight-channel front end with per-channel phase timing is the next step and is not part of this
 IP.

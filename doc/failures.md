@@ -231,5 +231,23 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   vdda the vddd sensing of ps_lsup has too little gain to hold its clamps on, so the latch powers up
   in either state. The enables of the pad switches stay under 0.16 V, and vcp, the pad, vint and
   ctest are all at ground then, so a partly closed switch moves no charge. The powerup rows hold vddd
-  at 0 and do not see it. No circuit change has been tried yet, and the case is listed on
-  signoff/pending.
+  at 0 and do not see it.
+  Fix: one supply monitor, ps_supmon, drives a hold line into every ps_lsup. It holds until vddd
+  is above 0.68 to 0.94 V and vdda is above vddd by a PMOS gate drive (1.80 to 2.29 V of vdda with
+  vddd up), each with 40 to 98 mV and 97 to 277 mV of hysteresis over the corners and 8 mismatch
+  samples (supmon bench). While hold is high the shifter's latch has its pull-down cut and its
+  output clamped low. The shifters lost their own vddd sensing and its 3 uA each, and the monitor
+  draws 0.54 to 1.9 uA. The powerup bench now ramps the supplies together, vddd first and vdda
+  first over 1 and 100 us, and every switch gate stays under 0.064 V at every corner and over 8
+  mismatch samples at tt.
+- **The powerup bench left the pad cell's substrate node floating.** Without `.global sub!` the
+  secondary protection's resistor body was a local node of its own, the operating point failed
+  over to source stepping, and one 100 us run stopped on the pad cell's dantenna. The bench now
+  ties sub! to ground, as every other bench with the pad cell does.
+- **Two mismatch runs stopped on the pad cell's dantenna at -40 C.** With the monitor in place and
+  sub! tied, 1 of 48 sample runs at ss_cold (vddd first, 100 us, sample 2) and 1 of 48 at ff_cold
+  (vddd first, 100 us, sample 8) stopped with "timestep too small" on the area diode of the
+  DCNDiode as the monitor let go, while the pad sat at 7 mV. The same deck ran through with
+  ngspice's thread count left at its default, so the stop depends on rounding, as the tool notes
+  say of the dantenna. The mismatch row over the three orders is taken at tt, as the specification
+  asks; the other corners hold the orders without mismatch.
