@@ -42,10 +42,10 @@ xncll foldl foldl vssa vssa sg13_hv_nmos w=80u l=0.5u ng=4
 
 * level shift of the fold nodes
 xpsls sl_hi pref vdda vdda sg13_hv_pmos w=16u l=1u
-xrsl sl_hi sl vssa rppd w=1u l=47u                   $ 12 kohm, 0.12 V offset for the fast pairs
+xrsl sl_hi sl vssa rppd w=1u l=47u                   $ 12 kohm, 0.12 V offset for the turn-on pair
 xpsl vssa foldl sl vdda sg13_hv_pmos w=16u l=1u
 xpsrs sr_hi pref vdda vdda sg13_hv_pmos w=16u l=1u
-xrsr sr_hi sr vssa rppd w=1u l=47u
+xrsr sr_hi sr vssa rppd w=1u l=52u                   $ 13 kohm, 0.13 V offset for the release pair
 xpsr vssa foldr sr vdda sg13_hv_pmos w=16u l=1u
 
 * integrating detector
@@ -61,8 +61,12 @@ xndo det dr vssa vssa sg13_hv_nmos w=16u l=1u
 xrz det dz vssa rppd w=1u l=32u                        $ about 8 kohm, so the fast pairs step det at once
 xcint dz vssa cap_cmim w=40u l=40u                     $ 2.4 pF
 
-* release pair, on when foldr falls 0.12 V under foldl
+* release pair, on when foldr falls 0.13 V under foldl
 * Wide devices keep it in weak inversion, so it leaks less than 3 uA at ss_hot.
+* Its leak, mirrored into det, sets how far apart the integrator holds the fold nodes. With a
+* 0.12 V offset they sat 0.12 to 0.16 V apart at 2 mA sourced, where the turn-on pair conducts,
+* and the margin through the charge switch fell under 55 deg. More offset costs margin at rest
+* at ff_cold and slows the settling after a charge.
 xprt rt pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2
 xprl vssa sl rt vdda sg13_hv_pmos w=64u l=1u ng=4
 xprr rel sr_hi rt vdda sg13_hv_pmos w=64u l=1u ng=4
