@@ -3,7 +3,7 @@
 
 * series resistor
 * With no electrode resistance the buffer drives 70 pF straight through the switch and had
-* under 45 deg while sourcing 2 mA. 120 ohm puts a zero near 18 MHz, near the crossover, and
+* 41 to 47 deg while sourcing 2 mA. 120 ohm puts a zero near 18 MHz, near the crossover, and
 * adds 8 ns to the charge time constant at 70 pF. More resistance lowers the margin with
 * 500 ohm in the electrode and slows the settling there. It sits on the vcp side, so the open
 * switch adds nothing to the pad node.
