@@ -203,6 +203,51 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   overshoot in the two samples against 90 mV (`make crossings`, schematic). With no series
   resistance the overshoot at the crossings is 134 to 236 mV.
 
+## Charge with no series resistance
+
+- **The buffer had 22 to 40 deg while charging an electrode with no series resistance.** With 0 ohm
+  the 72 pF sits straight on vcp through the charge switch, and the boost's integrator adds its lag
+  at the loop crossover. pm with 2 mA drawn gave 28.4 deg at tt (22.6 to 34.9 deg over 8 mismatch
+  samples), 30.0 deg at ff_cold and 39.8 deg at ss_hot, and a charge with 1 mohm in place of the
+  500 ohm overshot Vcp by 182 mV at ss_cold. The new pmsource bench draws the current at the
+  electrode, through the closed ps_swcharge and the pad cell, and gives 41.2 deg at tt and 47.3 deg
+  at ss_cold at 2 mA with the old circuit.
+  Fix: 120 ohm of rppd between vcp and the charge switch, which puts a zero near the crossover at
+  every electrode, and a 0.13 V offset (13 kohm) for the release pair in place of 0.12 V. At 2 mA
+  the release pair's leak, mirrored into the integrator, held the fold nodes 0.12 to 0.16 V apart,
+  where the turn-on pair conducts as a fast path into det, and with any series resistance the margin
+  with 500 ohm fell under 55 deg in some mismatch samples. pmsource now gives 61.7 deg at worst over
+  the four corners (ss_cold, 500 ohm, 2 mA) and 62.1 deg over 8 samples at tt, and pm keeps 58.4 deg
+  at worst (ff_cold, 72 pF, 0 ohm) (`signoff sim signoff/pocketsense.toml pm pmsource`, schematic).
+  The attempts below were run on the same benches as scratch copies (schematic).
+  - Attempt 1: series resistance alone. 200 ohm gave 76.3 to 95.5 deg at 0 ohm but 50.6 deg at
+    ss_cold and 53.0 deg at ss_hot with 500 ohm and 2 mA, and at ss_hot from 0.2 V it settled to
+    2.41 mV against 1.8 mV and overshot by 105 mV at 0 ohm. 100 ohm gave 54.3 deg and 130 mV, 300 ohm
+    86.7 mV with 3.14 mV and 46.7 deg, and 75 ohm 55.5 deg at the corners but 52.5 deg in one sample.
+    Each ohm added for the 0-ohm electrode costs margin and settling with 500 ohm.
+  - Attempt 2: a slower integrator in ps_ota (4 kohm and 9.6 pF in place of 8 kohm and 2.4 pF) with
+    200 ohm. The margins rose to 76 to 109 deg, but the buffer then sourced only 0.66 to 0.84 mA and
+    the charge was 7.8 to 42 mV short after 600 ns.
+  - Attempt 3: a faster integrator (1.2 pF) with 400 ohm. Overshoot at 0 ohm fell to 56 to 86 mV and
+    the charge settled within 0.5 mV, but the margin at 500 ohm and 2 mA fell to 37 to 41 deg.
+  - Attempt 4: a 0.18 V release offset and a 1.44 pF integrator with 200 ohm. pmsource held 67.2 deg
+    at the corners and 57.4 deg over the samples, but pm with 72 pF straight on vcp fell to 27.7 deg
+    at ff_cold, since the integrator's gain at rest rose by 12 dB.
+  - Other trials that did not help: a pull on the integrator capacitor itself from the overshoot
+    pair (overshoot unchanged), the overshoot pair at twice its current (97 to 106 mV), a bleed on the
+    release mirror (72.7 deg, but 15.9 mV short at ss_hot), and 2.4 pF on vcp (vcp already holds
+    ps_refdiv's 10 pF).
+- **Vcp still overshoots by 122 to 134 mV at 0 ohm.** After the fix the charge from 0.2 V with no
+  series resistance gives 124.7, 131.9, 134.0 and 122.4 mV at tt, ss_cold, ss_hot and ff_cold against
+  90 mV (was 260 mV at ss_hot), and 54.5 to 77.3 mV behind 500 ohm. In a waveform of an ss_cold run with 200 ohm
+  the boost keeps sourcing about 1 mA for 20 to 40 ns after Vcp reaches its value, until the overshoot
+  pair pulls the integrator down, and that current crosses the series resistor as a step on Vcp.
+  The rows at 0 ohm stand on signoff/pending. A charge from 0 V at 0 ohm crawls at tt on the pad
+  cell's dantenna, so those rows start at 0.2 V.
+- **The settling with 500 ohm lost margin under mismatch.** From 0.2 V at tt the 8 samples settle to
+  0.69 to 2.45 mV (1.96 mV in sample 1, 2.45 mV in sample 6) against the 1.8 mV of the stand-in rows.
+  No row holds the settling under mismatch.
+
 ## Model and logic
 
 - **Every conversion of the first logic bench timed out.** The model set Vcp and Vref in an
