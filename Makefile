@@ -59,7 +59,7 @@ window: rtl layout
 # Range crossings, outside CI: each block's shortest bench, the charge bench, then the channel at the
 # first crossing. Every step runs even when an earlier one misses a row, and the target fails at the end.
 CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
-CROSSING_BENCHES := pm pmopen cdelay startup powerup switches offset
+CROSSING_BENCHES := pm pmsource pmopen cdelay startup powerup supmon switches offset
 
 # A charge from 0 V crosses the step of the pad cell's dantenna in ngspice. At 125 C it stops there, so
 # the hot crossings start the electrode at 0.2 V, as the stand-in rows at ss_hot do. At -40 C one of the

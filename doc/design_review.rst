@@ -104,8 +104,9 @@ release.
        at every DC current and the boost adds only a zero near 1 MHz; clamps on the fold nodes
        and a pair on fb hold the overshoot at the end of the charge.
      - own rows buffer_pm_sourcing (0.2 to 2 mA, every corner), buffer_pm_sourcing_mismatch
-       (8 samples, one misses, pending) and charge_overshoot (100 mV); vcharge_settle and
-       charge_slew_current (ss_hot still stalls, pending)
+       (8 samples) and charge_overshoot (100 mV), behind 500 ohm; at 0 ohm the rows of R14;
+       vcharge_settle, charge_slew_current and charge_overshoot at ss_hot through the stand-in
+       rows of R15
    * - R10
      - the pm probe with the real charge switch held open, the buffer's state through share,
        discharge and idle: 30.6 to 32.4 deg, crossing over near 500 MHz.
@@ -131,7 +132,19 @@ release.
      - vref_settle is read at the crossing; the string is cut to 25 kohm.
      - vref_settle at every corner, met with the drawn core extracted (0.104 mV worst, at
        ff_cold); the schematic core missed at 0.235 mV after three attempts (doc/failures.md)
-   * - R15
+   * - R14
+     - pm with no series resistance and 0.5 to 2 mA drawn into 72 pF: 28.4 deg at tt with 2 mA
+       (22.6 to 34.9 deg over 8 samples), 30.0 deg at ff_cold, 39.8 deg at ss_hot; a charge with
+       about 0 ohm overshoots Vcp by 182 mV at ss_cold as the boost integrator winds up.
+     - major
+     - 120 ohm of rppd between vcp and the charge switch, a zero near the loop crossover at every
+       electrode, and 0.13 V in place of 0.12 V of offset for the boost's release pair. The
+       overshoot at 0 ohm fell from 260 to 122 to 134 mV, still over its 90 mV stand-in limit
+       after four recorded attempts (doc/failures.md).
+     - own rows buffer_pm_sourcing_path at 0 and 500 ohm and every corner, and
+       buffer_pm_sourcing_path_mismatch over 8 samples (pmsource bench, through the closed
+       charge switch and the pad cell); charge_overshoot_0ohm and charge_overshoot_from_0v2 at
+       0 ohm stand on signoff/pending with their best figures
      - charge at ss_hot stops 1.96 ns after charge is asserted. The kit's dantenna (dio_ss) in the
        pad cell's secondary protection steps its reverse current 1000-fold at 0.103 V in ngspice
        (0.39 to 379 pA at 125 C), and its 0.7 us transit time turns the step into a charge step

@@ -55,7 +55,7 @@ def number(text, where):
 
 
 def signoff_sim(config, bench, corners, out, *extra):
-    command = ["signoff", "sim", config, bench, "--corner", corners, "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", config, *bench.split(), "--corner", corners, "--samples", "0", "-j", "2",
                "--out", str(out), *extra]
     print(" ".join(command))
     result = subprocess.run(command, cwd=ROOT)
@@ -147,7 +147,7 @@ def plot_trip(folder, out):
     near.plot(offset, (vint[shown] - vref[shown]) * 1e3, label="vint - vref (mV)")
     near.set_ylim(-15, 15)
     near.set_xlabel("time from crossing (ns)")
-    near.set_ylabel("mV")
+    near.set_ylabel("vint - vref (mV)")
     near.grid(True)
     outputs = near.twinx()
     outputs.plot(offset, cmp_hv[shown], color="C2", label="comparator output (V)")
@@ -200,7 +200,7 @@ def read_pm(folder):
     rows = read_csv(path, ["row", "where", "value", "unit", "netlist"])
     points = []
     for row in rows:
-        if row["row"] not in ("buffer_pm", "buffer_pm_sourcing"):
+        if row["row"] not in ("buffer_pm", "buffer_pm_sourcing_path"):
             continue
         corner, *settings = row["where"].split()
         conditions = dict(setting.split("=", 1) for setting in settings)
@@ -229,20 +229,22 @@ def plot_pm(folder, out):
             if not curve:
                 raise PlotError(f"no buffer_pm values at {corner} with rser {rser}")
             load.plot(*zip(*curve), style, marker="o", color=color, label=corner if rser == "0" else None)
-        curve = sorted((si(conditions["iload"]) * 1e3, value) for row, name, conditions, value, _ in points
-                       if row == "buffer_pm_sourcing" and name == corner)
-        if not curve:
-            raise PlotError(f"no buffer_pm_sourcing values at {corner}")
-        current.plot(*zip(*curve), marker="o", color=color, label=corner)
+        for rser, style in (("0", "-"), ("500", "--")):
+            curve = sorted((si(conditions["iload"]) * 1e3, value) for row, name, conditions, value, _ in points
+                           if row == "buffer_pm_sourcing_path" and name == corner
+                           and float(conditions["rser"]) == float(rser))
+            if not curve:
+                raise PlotError(f"no buffer_pm_sourcing_path values at {corner} with rser {rser}")
+            current.plot(*zip(*curve), style, marker="o", color=color, label=corner if rser == "0" else None)
     for axes in (load, current):
         axes.axhline(PM_LIMIT, color="gray", linestyle=":")
         axes.grid(True)
     load.set_xlabel("load on Vcp (pF), dashed behind 500 ohm")
     load.set_ylabel("phase margin (deg)")
-    current.set_xlabel("current sourced at 72 pF, 500 ohm (mA)")
+    current.set_xlabel("current through the charge switch (mA), dashed behind 500 ohm")
     load.legend(fontsize=7)
     current.legend(fontsize=7)
-    footer(fig, f"pm bench at {', '.join(corners)}, run in {folder}; ps_ota and ps_refdiv as "
+    footer(fig, f"pm and pmsource benches at {', '.join(corners)}, run in {folder}; the buffer as "
                 f"{' and '.join(netlists)}; dotted: {PM_LIMIT} deg limit")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=80)
@@ -287,7 +289,7 @@ def main(argv=None):
         else:
             folder = Path(args.run) if args.run else ROOT / "build" / "plots" / "pm"
             if not args.run:
-                signoff_sim("signoff/pocketsense.toml", "pm", PM_CORNERS, folder)
+                signoff_sim("signoff/pocketsense.toml", "pm pmsource", PM_CORNERS, folder)
             plot_pm(folder, args.out)
     except (PlotError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
