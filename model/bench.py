@@ -235,8 +235,10 @@ def main():
 
     # transistors
     tref_estimate = tref_equation(params, cext)
+    hot = float(os.environ["SIGNOFF_TEMP"]) > 100
     transistors = ngspice(render("share.sp", run_dir, {
         "cext": cext,
+        "v0": 0.2 if hot else 0.0,
         "tstop": 3.83e-6 + 1.2 * tref_estimate + 0.3e-6,
     }), run_dir)
     if "tref_transistor_us" not in transistors:

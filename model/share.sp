@@ -54,10 +54,12 @@ rleak padpin 0 1g
 rser padpin elec 500
 cext elec 0 {cext}
 
-* The electrode starts at 0.2 V. In ngspice the pad cell's dantenna steps its reverse current at
-* about 0.1 V, and a charge from 0 V at 125 C stops or crawls there (20 pF at ss_hot ran past 10
-* minutes). The charge phase ends at vcp either way, so the shared level does not move.
-.ic v(elec)=0.2 v(padpin)=0.2
+* electrode start, set by the bench script
+* In ngspice the pad cell's dantenna steps its reverse current at about 0.1 V, and a charge from 0 V
+* at 125 C stops or crawls there, so the script starts the electrode at 0.2 V when hot. At -40 C a
+* start at 0.2 V stalls instead as the supplies ramp. The charge phase ends at vcp either way.
+.param v0=0
+.ic v(elec)={v0} v(padpin)={v0}
 ratest atest 0 1meg
 
 xafe vdda 0 vddd vref12 padpin atest phc phs phr phd tmq atq cmp ps_afe

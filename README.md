@@ -73,24 +73,34 @@ whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that e
 `signoff/pending`.
 
 Convert one electrode at typical, with one discarded conversion before the counted one. CEXT is
-70p unless given, and the run takes about 5 minutes on one core:
+70p unless given:
 
-    make convert CEXT=47p
+    make convert CEXT=70p
 
-It prints a short result, for example (a run at 47 pF on this machine):
+The run prints its phase and the simulated time every half microsecond, names its live log, and
+keeps each capacitance in its own folder (build/convert/cext_70p/), so two runs can be compared. At
+70 pF it took 4 min 44 s on this machine, with one ngspice thread while other runs shared the cores.
+It ends with a short result:
 
-    pocketsense at typical, 47 pF behind 500 ohm, drawn core extracted
-      count       605
-      equation    600.2  (R 150 kohm, Cint 40 pF, Vcp/Vref 5, and this run's 39.7 ns of comparator and shifter delay)
-      err, ovf    0, 0
-      conversion  6.94 us from charge to done
-      log         build/convert/spec/convert/tt_cext_47p
+    pocketsense at typical, 70 pF behind 500 ohm
+      count        704
+      equation     698.5  (R 150 kohm, Cint 40 pF, Vcp/Vref 5, and this run's 40.5 ns of comparator and shifter delay)
+      Tref         6.999 us from the rdis switch closing to Vint crossing Vref (equation 6.945 us)
+      share level  1.262 V on Vint when discharge starts (2.0 V x Cext/(Cext + Cint) is 1.273 V)
+      err, ovf     0, 0
+      conversion   7.93 us from charge to done
+      extracted    ps_bias, ps_swshare, ps_swdis, ps_rdis, ps_cint, ps_comp, ps_lsdown
+      schematic    ps_ota, ps_refdiv, ps_swcharge, ps_ctest, ps_lsup, ps_supmon, ps_testmux, and the kit's pad cell and logic buffers
+      run          build/convert/cext_70p/spec/convert/tt_cext_70p (4 min 44 s)
 
 The count sits a few counts above the equation with nominal values. At 70 pF and tt the conv bench
 counts 703 against 698.5. By the model's parameters at tt (doc/linearity.md), R·(Cint + Cvint) lies
 0.9 % above the nominal 6 us, which is worth about 6 counts there. The pad node's 0.47 pF adds to the
 electrode and gives 1.5 counts, while Cvint keeps about one count's worth of the shared charge. The
-model counts 704, and the transistors sit a count below it. Draw the core and check its two own rules, then run the tests and both sign-off
+model counts 704, as does the convert run above, while conv's counted conversion falls one clock edge
+earlier at 703.
+
+Draw the core and check its two own rules, then run the tests and both sign-off
 configurations (the command that CI runs, about 20 minutes on 8 cores):
 
     make rules

@@ -263,6 +263,11 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   pad cell's clamps at 125 C, and so did the 30 pF share run with 200 ps phase edges at 70 pF. The
   ramps now start at 0.3 V, below every range the model uses, and the share run takes conv's
   tolerances with 50 ps edges. Tref moved by 0.01 % at tt with the tighter settings.
+- **The share run at 20 pF crawled at ss_hot after the charge path gained its series resistor.**
+  In `make linearity` the model20 run at ss_hot hit its 10-minute time-out in share.sp, where the
+  electrode charged from 0 V through the step of the pad cell's dantenna. The share run now starts
+  the electrode and the pad at 0.2 V. The charge phase ends at Vcp either way, and at tt the shared
+  level (669.06 mV) and Tref (3.161 us) at 20 pF came out as before.
 - **The reset check of ps_core_tb read wrong.** Icarus 13 returns wrong `$isunknown` results on a
   concatenation, so both logic benches compare each output bit with `===`.
 
