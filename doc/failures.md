@@ -266,8 +266,10 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
 - **The share run at 20 pF crawled at ss_hot after the charge path gained its series resistor.**
   In `make linearity` the model20 run at ss_hot hit its 10-minute time-out in share.sp, where the
   electrode charged from 0 V through the step of the pad cell's dantenna. The share run now starts
-  the electrode and the pad at 0.2 V. The charge phase ends at Vcp either way, and at tt the shared
-  level (669.06 mV) and Tref (3.161 us) at 20 pF came out as before.
+  the electrode and the pad at 0.2 V at 125 C. A start at 0.2 V at every corner stalled both ss_cold
+  runs instead, at 0.9 and 1.2 us as the supplies ramp, on the same kit's DCNDiode, so the colder
+  corners keep the start at 0 V. The charge phase ends at Vcp either way, and at ss_hot the 20 pF run
+  gives 0.29 % between model and transistors.
 - **The reset check of ps_core_tb read wrong.** Icarus 13 returns wrong `$isunknown` results on a
   concatenation, so both logic benches compare each output bit with `===`.
 
