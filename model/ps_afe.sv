@@ -34,12 +34,12 @@ module ps_afe (
   real c_pad        = 0.472e-12; // pad node: pad cell, switch junctions and wiring, share level to Vcp
   real c_vint       = 0.228e-12; // vint node besides Cint, Vref to the share level
   real c_ctest      = 0.072e-12; // ctest node besides Ctest
-  real r_charge     = 51.5;     // charge switch at Vcp
+  real r_charge     = 172.8;    // charge path at Vcp, the switch and its series resistor
   real r_share      = 77.6;     // share switch at the share level
   real r_test       = 253.2;    // test-mode charge and share switches
   real r_empty      = 362.7;    // dis switch
   real r_electrode  = 500.0;    // series resistance of the electrode
-  real t_shift_ns   = 1.07;     // ps_lsup, logic phase to switch gate
+  real t_shift_ns   = 1.16;     // ps_lsup, logic phase to switch gate
   real t_cmp_ns     = 38.85;    // Vref crossing to cmp at the logic, comparator and ps_lsdown
 
   // node voltages

@@ -286,7 +286,7 @@ cells and nets, early and late.
 ### Count against Cext
 
 The real-number model (model/ps_afe.sv) takes every parameter from short block runs of the same
-netlist at each corner, and agrees with the transistors on Tref within 0.17 % at 20, 30 and 70 pF at
+netlist at each corner, and agrees with the transistors on Tref within 0.31 % at 20, 30 and 70 pF at
 every corner (doc/linearity.md). The curve below runs it with ps_core from 20 to 70 pF in 1 pF steps
 (`make linearity`), and the points are transistor conversions at 30 pF (the convert bench,
 `signoff sim benches/convert.toml convert --at cext=30p` at the four corners) and 70 pF (conv, CI run).

@@ -35,20 +35,20 @@ Each pad and vint ammeter holds its node on the same ramp, so no current crosses
 |---|---|---|---|---|
 | r_dis_kohm | 150.2 | 218.2 | 149.2 | 131.1 |
 | c_int_pf | 40.09 | 44.07 | 44.10 | 36.09 |
-| c_test_pf | 30.00 | 32.98 | 33.00 | 27.00 |
-| c_pad_ff | 472.1 | 474.7 | 486.3 | 460.1 |
-| c_vint_ff | 228.0 | 228.1 | 230.3 | 226.8 |
-| c_ctest_ff | 71.6 | 70.3 | 71.5 | 72.1 |
-| vcp_gain | 1.650 | 1.653 | 1.646 | 1.656 |
+| c_test_pf | 30.00 | 32.99 | 33.01 | 27.00 |
+| c_pad_ff | 472.2 | 474.8 | 486.3 | 460.2 |
+| c_vint_ff | 228.0 | 228.2 | 230.2 | 226.8 |
+| c_ctest_ff | 71.7 | 70.3 | 71.6 | 72.1 |
+| vcp_gain | 1.653 | 1.655 | 1.649 | 1.659 |
 | vcp_vref | 5.000 | 5.000 | 5.000 | 5.000 |
-| r_charge_ohm | 51.5 | 66.5 | 81.9 | 31.5 |
-| r_share_ohm | 77.6 | 71.1 | 133.8 | 51.4 |
-| r_test_ohm | 253 | 330 | 407 | 154 |
+| r_charge_ohm | 172.8 | 198.5 | 216.4 | 140.8 |
+| r_share_ohm | 77.7 | 71.1 | 134.0 | 51.4 |
+| r_test_ohm | 253 | 330 | 406 | 154 |
 | r_empty_ohm | 363 | 314 | 564 | 259 |
-| t_shift_ns | 1.07 | 1.60 | 1.92 | 0.66 |
-| t_cmp_ns | 38.9 | 54.4 | 26.9 | 38.4 |
+| t_shift_ns | 1.16 | 1.76 | 2.13 | 0.71 |
+| t_cmp_ns | 38.9 | 54.0 | 27.0 | 37.8 |
 
-Note that Vcp settles 0.6 to 1.3 % below 2.0 V (vcp_gain 1.646 to 1.656 against 5/3). The buffer's feedback node sits 12 mV under vref12 at tt, while the string's ratio holds to 0.01 %. Only the ratio enters Tref.
+Note that Vcp settles 0.5 to 1.1 % below 2.0 V (vcp_gain 1.649 to 1.659 against 5/3). r_charge is the charge path, the switch and its 120 ohm series resistor. The buffer's feedback node sits 12 mV under vref12 at tt, while the string's ratio holds to 0.01 %. Only the ratio enters Tref.
 
 ## Model against the transistors
 
@@ -58,20 +58,20 @@ In the same run the bench converts 30 pF on the transistors (model/share.sp). ps
 
 | Cext | Corner | Tref transistors (us) | Tref model (us) | Error (%) | Vs transistors (mV) | Vs model (mV) |
 |---|---|---|---|---|---|---|
-| 30 pF | tt | 4.6396 | 4.6405 | 0.020 | 853.1 | 852.5 |
-| 30 pF | ss_cold | 6.8814 | 6.8812 | 0.003 | 809.0 | 808.4 |
-| 30 pF | ss_hot | 4.7075 | 4.7067 | 0.018 | 805.3 | 804.7 |
-| 30 pF | ff_cold | 3.9234 | 3.9255 | 0.056 | 907.2 | 906.7 |
-| 20 pF | tt | 3.1578 | 3.1541 | 0.116 | 667.6 | 666.9 |
-| 20 pF | ss_cold | 4.4305 | 4.4238 | 0.150 | 627.6 | 627.0 |
-| 20 pF | ss_hot | 3.0311 | 3.0261 | 0.164 | 624.7 | 624.1 |
-| 20 pF | ff_cold | 2.8044 | 2.8029 | 0.053 | 716.9 | 716.2 |
-| 70 pF | tt | 6.9974 | 7.0045 | 0.102 | 1260.1 | 1259.7 |
-| 70 pF | ss_cold | 10.834 | 10.843 | 0.079 | 1218.4 | 1217.9 |
-| 70 pF | ss_hot | 7.4118 | 7.4153 | 0.046 | 1212.8 | 1212.0 |
-| 70 pF | ff_cold | 5.6760 | 5.6837 | 0.137 | 1311.8 | 1311.7 |
+| 30 pF | tt | 4.6418 | 4.6404 | 0.030 | 854.8 | 853.9 |
+| 30 pF | ss_cold | 6.8865 | 6.8812 | 0.076 | 810.5 | 809.6 |
+| 30 pF | ss_hot | 4.7100 | 4.7067 | 0.072 | 807.2 | 806.3 |
+| 30 pF | ff_cold | 3.9245 | 3.9255 | 0.025 | 908.9 | 908.1 |
+| 20 pF | tt | 3.1611 | 3.1540 | 0.223 | 669.1 | 668.0 |
+| 20 pF | ss_cold | 4.4375 | 4.4238 | 0.308 | 628.9 | 627.9 |
+| 20 pF | ss_hot | 3.0349 | 3.0261 | 0.292 | 626.4 | 625.4 |
+| 20 pF | ff_cold | 2.8061 | 2.8029 | 0.115 | 718.3 | 717.4 |
+| 70 pF | tt | 7.0008 | 7.0044 | 0.052 | 1262.9 | 1261.8 |
+| 70 pF | ss_cold | 10.842 | 10.843 | 0.006 | 1221.1 | 1219.6 |
+| 70 pF | ss_hot | 7.4158 | 7.4153 | 0.007 | 1216.0 | 1214.4 |
+| 70 pF | ff_cold | 5.6766 | 5.6837 | 0.125 | 1314.1 | 1313.8 |
 
-The transistors share 0.1 to 0.8 mV higher than the model, and the cause was not traced. At 20 pF that is about 0.09 % of Tref, most of the error there. The node capacitances are the terms that matter most: Cpad of 0.47 pF is worth 1.2 % of Tref at 30 pF, and Cvint of 0.23 pF about 0.15 %. With them in the equations the model agrees with the transistors within 0.17 % at every point run.
+The transistors share 0.3 to 1.6 mV higher than the model, and the cause was not traced. At 20 pF that is up to 0.25 % of Tref, most of the error there. The node capacitances are the terms that matter most: Cpad of 0.47 pF is worth 1.2 % of Tref at 30 pF, and Cvint of 0.23 pF about 0.15 %. With them in the equations the model agrees with the transistors within 0.31 % at every point run. At 125 C the 20 and 70 pF runs start the electrode at 0.2 V, above the step of the pad cell's dantenna (doc/failures.md), and the charge phase ends at Vcp all the same.
 
 ## Linearity
 
@@ -79,14 +79,14 @@ The transistors share 0.1 to 0.8 mV higher than the model, and the cause was not
 
 | Corner | Count at 20 pF | 30 pF | 50 pF | 70 pF | Slope at 20 pF (counts/pF) | Slope at 70 pF (counts/pF) | Largest count − count_eq |
 |---|---|---|---|---|---|---|---|
-| tt | 319 | 468 | 622 | 704 | 16.77 | 3.40 | −0.99 |
-| ss_cold | 448 | 693 | 952 | 1089 | 27.77 | 5.63 | −1.01 |
-| ss_hot | 305 | 473 | 650 | 744 | 18.97 | 3.77 | −1.02 |
-| ff_cold | 284 | 396 | 512 | 572 | 12.74 | 2.37 | −0.98 |
+| tt | 319 | 468 | 622 | 704 | 16.77 | 3.40 | −1.01 |
+| ss_cold | 448 | 693 | 952 | 1089 | 27.77 | 5.60 | −1.06 |
+| ss_hot | 305 | 473 | 650 | 744 | 19.00 | 3.77 | −1.02 |
+| ff_cold | 284 | 396 | 511 | 572 | 12.74 | 2.51 | −0.99 |
 
 ![Count against Cext at the four corners, and the count less count_eq (model, parameters from the block runs of the extracted core, make linearity)](linearity.png)
 
-The count follows the equation to within one count over the whole range at every corner. The deviation is the rounding down of the latched count, with up to 0.02 more from the model's 0.2 ns time step. The conversion is logarithmic by design, so the slope falls five-fold from 20 to 70 pF. At ff_cold a 2 pF step at 70 pF gives 4.7 counts.
+The count follows the equation to within 1.06 counts over the whole range at every corner. The deviation is the rounding down of the latched count, with up to 0.06 more from the model's 0.2 ns time step. The conversion is logarithmic by design, so the slope falls five-fold from 20 to 70 pF. At ff_cold a 2 pF step at 70 pF gives 5.0 counts.
 
 ## What the model leaves out
 

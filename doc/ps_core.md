@@ -45,7 +45,7 @@ ph_rdis rises on a clock edge E0. Say cmp falls a time t later. The first edge t
 
 count = floor(t / T), T = 10 ns
 
-with no further fixed offset. In the channel t is Tref plus the shifter delay from ph_rdis to the rdis switch and the comparator's delay from the Vref crossing to the logic. For the real-number model that is t = Tref + t_shift_ns + t_cmp_ns (1.07 ns and 38.9 ns at tt, from the model bench's block runs in doc/linearity.md).
+with no further fixed offset. In the channel t is Tref plus the shifter delay from ph_rdis to the rdis switch and the comparator's delay from the Vref crossing to the logic. For the real-number model that is t = Tref + t_shift_ns + t_cmp_ns (1.16 ns and 38.9 ns at tt, from the model bench's block runs in doc/linearity.md).
 
 ### Flags
 
