@@ -333,11 +333,11 @@ tester's own accuracy. doc/production_test.md gives the procedure, the runs and 
 
 | Measure | Low | High |
 |---|---|---|
-| count, test pin off | 308 | 643 |
-| count, test pin on (1 Mohm, 5 pF) | 283 | 552 |
-| Tref at 0.4 V, test pin on | 2.736 us | 5.431 us |
+| count, test pin off | 307 | 646 |
+| count, test pin on (1 Mohm, 5 pF) | 281 | 554 |
+| Tref at 0.4 V, test pin on | 2.741 us | 5.450 us |
 
-A good fast die at 27 C gives 313 counts with the pin off, 287 with it on and a Tref of 2.801 us, inside
+A good fast die at 27 C gives 313 counts with the pin off, 287 with it on and a Tref of 2.809 us, inside
 the window. The window is not taken from the four sign-off corners, since their only fast passives
 are at -40 C. The tester's 1 Mohm input lies across R while atest_en is high and lowers the count by
 8 to 14 %, so the window with the pin on holds for that load only.

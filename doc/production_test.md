@@ -47,19 +47,19 @@ second conversion after power-up.
 
 | Measure | Low | High |
 |---|---|---|
-| count, test pin off | 308 | 643 |
-| count, test pin on | 283 | 552 |
-| Tref at 0.4 V, test pin on | 2.736 us | 5.431 us |
+| count, test pin off | 307 | 646 |
+| count, test pin on | 281 | 554 |
+| Tref at 0.4 V, test pin on | 2.741 us | 5.450 us |
 
 Each end is the lowest or highest of the five corner runs below, widened by the guard bands in this
 table. A good fast die at 27 C (tester_ff) gives 313 counts with the pin off, 287 with it on and
-Tref of 2.801 us, so it lies 5 counts, 4 counts and 65 ns inside the lower ends. The Tref guard for the threshold is turned into time through each run's own slope at Vref
+Tref of 2.809 us, so it lies 6 counts, 6 counts and 68 ns inside the lower ends. The Tref guard for the threshold is turned into time through each run's own slope at Vref
 (time constant times 2 mV over 0.4 V), which gives 21 ns at the fast corners and 39 ns at the slow
 ones.
 
 | Guard | Count | Tref | Reason |
 |---|---|---|---|
-| mismatch | 1 % | 1 % | CI's eight tmode samples at typical lay 0.02 to 0.85 % from the equation, and the window's own samples stay within 1 % (below) |
+| mismatch | 1.46 % | 1.10 % | the largest deviation of the window's own eight samples from the tester_tt run (below), which is more than the 1 % floor |
 | quantisation | 1 count | | the synchronised trip lands on either side of a clock edge |
 | time | | 10 ns | one sample of the 100 MS/s digitizer, for the time base and the interpolated crossing |
 | threshold | | 2 mV at Vref | vref12 set to 0.1 % (0.4 mV at Vref), 1 mV of digitizer offset and 0.5 mV rms of noise at the crossing |
@@ -82,14 +82,12 @@ nearly cancel: at tester_tt, 4 pF and 6 pF gave 409 and 411 counts and Tref of 3
 Note that the window with the pin on holds for this load only. A tester with another input needs
 `make window` again with atest_rload and atest_cload changed in tester/window.toml. With atest_en
 low, the test TG isolates the load, and the count with the pin off agrees with the equation as in
-CI's tmode runs (0.07 to 0.22 % error in the pin-off runs below).
+CI's tmode runs (0.06 to 0.22 % error in the pin-off runs below).
 
 The tester's threshold is not the chip's own. The comparator trips at Vref = Vcp/5, and the buffer
-sets Vcp to 1.979 to 1.982 V at these corners, so Vref is 0.3958 to 0.3964 V. Tref at 0.4 V is
-therefore 39 to 83 ns shorter than the time to the comparator's crossing. The window is derived at
-the same 0.4 V, so it allows for this. Measured at the chip's Vref instead, the extracted Tref agrees
-with the tmode bench's own measure (rdis gate edge to the Vint crossing) within 6 ns in every window
-run. The fitted discharge starts 0.9 to 3.4 ns after the gate edge, while the switch turns on.
+sets Vcp to 1.982 to 1.986 V at these corners (the tmode runs' vcp_s), so Vref is 0.3964 to 0.3971 V.
+Tref at 0.4 V is therefore about 30 to 70 ns shorter than the time to the comparator's crossing.
+The window is derived at the same 0.4 V, so it allows for this.
 
 ## Tref extraction
 
@@ -143,18 +141,19 @@ corners with the same passives, so the window's ends are set by the passives.
 
 | Corner | Transistors | Passives | R (kohm) | Cint (pF) | Ctest (pF) | Count, pin off | Count, pin on | Tref (us) | Time constant (us) | Plateau (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tester_ss | ss | wcs | 187.6 | 44.08 | 32.99 | 635 | 545 | 5.314 | 7.786 | 0.792 |
-| tester_ff_slowrc | ff | wcs | 187.6 | 44.08 | 32.99 | 635 | 545 | 5.329 | 7.785 | 0.793 |
-| tester_tt | tt | typical | 150.1 | 40.09 | 30.00 | 463 | 410 | 4.002 | 5.914 | 0.787 |
-| tester_ss_fastrc | ss | bcs | 112.7 | 36.10 | 27.00 | 313 | 287 | 2.795 | 4.185 | 0.780 |
-| tester_ff | ff | bcs | 112.7 | 36.10 | 27.00 | 313 | 287 | 2.801 | 4.184 | 0.781 |
+| tester_ss | ss | wcs | 187.6 | 44.08 | 32.99 | 635 | 545 | 5.326 | 7.786 | 0.793 |
+| tester_ff_slowrc | ff | wcs | 187.6 | 44.08 | 32.99 | 635 | 545 | 5.342 | 7.785 | 0.794 |
+| tester_tt | tt | typical | 150.1 | 40.09 | 30.00 | 463 | 410 | 4.012 | 5.914 | 0.788 |
+| tester_ss_fastrc | ss | bcs | 112.7 | 36.10 | 27.00 | 313 | 287 | 2.803 | 4.185 | 0.781 |
+| tester_ff | ff | bcs | 112.7 | 36.10 | 27.00 | 313 | 287 | 2.809 | 4.184 | 0.783 |
 
-Eight mismatch samples at tester_tt (fixed seeds, test pin on) gave counts of 409 to 413 against
-410 without mismatch, and Tref of 3.970 to 4.039 us against 4.002 us, that is within 0.73 % and
-0.94 %. Tref spreads more than the count because the buffer's offset moves Vcp, and the plateau with
-it, against the tester's fixed 0.4 V, while the count sees only the ratio Vcp/Vref. Note that 0.94 %
-leaves little room under the 1 % guard, and eight samples do not show the tails, so the Tref guard
-for mismatch is still open.
+Eight mismatch samples at tester_tt (fixed seeds, test pin on) gave counts of 407 to 416 against
+410 without mismatch, and Tref of 3.999 to 4.056 us against 4.012 us, that is within 1.46 % and
+1.10 %, and window.py took these as the mismatch guards. Tref also moves with the buffer's offset,
+which shifts Vcp and the plateau with it against the tester's fixed 0.4 V, while the count sees only
+the ratio Vcp/Vref. The samples are drawn afresh whenever the netlist gains devices (the supply
+monitor did), so an earlier run of the same seeds gave 409 to 413 counts. Eight samples do not show
+the tails, so the mismatch guards are an estimate to be replaced by a lot's spread.
 
 ![Test pin in the window runs](window_atest.png)
 
