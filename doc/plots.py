@@ -239,12 +239,13 @@ def plot_pm(folder, out):
     for axes in (load, current):
         axes.axhline(PM_LIMIT, color="gray", linestyle=":")
         axes.grid(True)
-    load.set_xlabel("load on Vcp (pF), dashed behind 500 ohm")
+    load.set_xlabel("load on Vcp (pF)")
     load.set_ylabel("phase margin (deg)")
-    current.set_xlabel("current through the charge switch (mA), dashed behind 500 ohm")
+    current.set_xlabel("current sourced through the charge switch (mA)")
     load.legend(fontsize=7)
     current.legend(fontsize=7)
-    footer(fig, f"pm and pmsource benches at {', '.join(corners)}, run in {folder}; the buffer as "
+    shown = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
+    footer(fig, f"pm and pmsource benches at {', '.join(corners)}, run in {shown}; solid 0 ohm, dashed 500 ohm; the buffer as "
                 f"{' and '.join(netlists)}; dotted: {PM_LIMIT} deg limit")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=80)

@@ -161,14 +161,14 @@ count, ovf and err are latched together on the clock edge that ends discharge, 3
 and held until the edge that ends the next conversion's discharge. A host may read them on done, or at
 any time until the next conversion's discharge ends.
 
-Between conversions the channel draws 1.54 mA from vdda at tt, nearly all of it the buffer (1.41 mA),
+Between conversions the channel draws 1.54 mA from vdda at tt, nearly all of it the buffer (1.42 mA, charge bench, `iq_ota_ma`),
 which stays on to hold Vcp and Vref (conv, `idle_ma`, averaged over 0.45 us before the first start).
 After power-up, the supply monitor releases the level shifters once both supplies are up, the bias
 starts at once (startup bench, 0 us at every corner), and Vcp settles within 2 mV of its final value
-0.17 us after the 1 us supply ramp ends at tt (conv, `vcp_ready_us`). The first conversion after power-up
+0.19 us after the 1 us supply ramp ends at tt (conv, `vcp_ready_us`). The first conversion after power-up
 charges the electrode from 0 V and is discarded by every bench, as a host should discard it (review R8).
 The first valid count therefore arrives with the second done, two start-to-done times after Vcp has
-settled: about 16.1 us at tt and 23.8 us at ss_cold.
+settled: about 16.1 us at tt and 24.0 us at ss_cold.
 
 The count is
 
@@ -191,38 +191,45 @@ test-mode count removes most of the R·Cint spread, which moves both alike.
 
 ## Results
 
-The figures below are from the last whole `signoff run signoff/pocketsense.toml` of CI on this
-machine (build/signoff/pocketsense/spec/values.csv). The seven cells of the drawn core are simulated
-as extracted from their layout, and the rest of the channel (buffer, string, charge switch, level-up
-shifters, test mux, Ctest and the kit's pad cell) as schematics. The corners are tt (3.3 V, 27 C),
-ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 125 C, wcs passives) and ff_cold (3.6 V, -40 C,
-bcs passives), with vddd at 1.2, 1.08, 1.08 and 1.32 V.
+The figures below are from one `signoff run signoff/pocketsense.toml --release` on this machine, on
+the commit that carries this datasheet's circuits (doc/runtime.md), except the margin through the
+charge path, which comes from `signoff sim signoff/pocketsense.toml pmsource` at the four corners
+after that run (its bench had missed the supply monitor's port). The seven cells of the drawn core
+are simulated as extracted from their layout, and the rest of the channel (buffer, string, charge
+switch, level-up shifters, supply monitor, test mux, Ctest and the kit's pad cell) as schematics.
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 125 C, wcs
+passives) and ff_cold (3.6 V, -40 C, bcs passives), with vddd at 1.2, 1.08, 1.08 and 1.32 V.
 
 ### Conversion
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| count at 70 pF (conv) | 670 to 760 at tt, 300 to 1500 | 703 | 1088 | 743 | 571 |
-| count step, 70 to 72 pF (conv) | 2 or more | 6 | 11 | 8 | 5 |
-| conversion time at 70 pF, charge to done (conv) | 12.5 us | 7.92 us | 11.77 us | 8.32 us | 6.60 us |
-| start to done at 70 pF (conv) | | 7.95 us | 11.80 us | 8.35 us | 6.63 us |
-| analog power while converting (conv) | 8.5 mW at tt | 5.21 mW | | | |
+| count at 70 pF (conv) | 670 to 760 at tt, 300 to 1500 | 704 | 1089 | 744 | 571 |
+| count step, 70 to 72 pF (conv) | 2 or more | 6 | 10 | 7 | 5 |
+| conversion time at 70 pF, charge to done (conv) | 12.5 us | 7.93 us | 11.78 us | 8.33 us | 6.60 us |
+| start to done at 70 pF (conv) | | 7.96 us | 11.81 us | 8.36 us | 6.63 us |
+| analog power while converting (conv) | 8.5 mW at tt | 5.19 mW | | | |
 | test-mode count against the equation (tmode) | 3 % | 0.22 % | 0.09 % | 0.10 % | 0.07 % |
-| model against transistors, Tref at 30 pF (model) | 2 % | 0.020 % | 0.003 % | 0.018 % | 0.056 % |
+| model against transistors, Tref at 30 pF (model) | 2 % | 0.030 % | 0.076 % | 0.072 % | 0.026 % |
 
-Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.85 % from the equation.
+Over 8 mismatch samples at tt the test-mode count lies 0.09 to 0.86 % from the equation.
 
 ### Blocks
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Vcharge error 600 ns into charge (charge) | 2 mV | 0.11 mV | 0.04 mV | no result | 0.03 mV |
-| peak charge current (charge) | 0.8 mA | 1.25 mA | 1.58 mA | no result | 1.43 mA |
-| Vcp overshoot while charging (charge, own row) | 100 mV | 68.2 mV | 84.7 mV | no result | 59.6 mV |
-| buffer phase margin, 2 to 72 pF, 0 and 500 ohm (pm) | 55 deg | 67.7 deg | 66.0 deg | 70.2 deg | 61.3 deg |
-| margin while sourcing 0.2 to 2 mA (pm, own row) | 55 deg | 64.6 deg | 62.0 deg | 66.0 deg | 74.7 deg |
-| margin with the charge switch open (pmopen, own row) | 55 deg | 78.2 deg | 77.2 deg | 80.5 deg | 77.3 deg |
-| Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.073 mV | 0.058 mV | 0.033 mV | 0.104 mV |
+| Vcharge error 600 ns into charge, from 0 V (charge) | 2 mV | 0.94 mV | 1.28 mV | no result | 0.025 mV |
+| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 1.8 mV | | | 1.46 mV | |
+| peak charge current, from 0 V (charge) | 0.8 mA | 1.21 mA | 1.51 mA | no result | 1.38 mA |
+| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 0.8 mA | | | 1.21 mA | |
+| Vcp overshoot while charging from 0 V behind 500 ohm (charge, own row) | 100 mV | 64.9 mV | 77.3 mV | no result | 54.5 mV |
+| the same from 0.2 V behind 500 ohm (charge, own row) | 90 mV | | | 63.8 mV | |
+| the same from 0.2 V with no series resistance (charge, own rows) | 90 mV | 124.7 mV | 131.9 mV | 134.0 mV | 122.4 mV |
+| buffer phase margin, 2 to 72 pF, 0 and 500 ohm (pm) | 55 deg | 68.2 deg | 68.8 deg | 68.5 deg | 58.4 deg |
+| margin while sourcing 0.2 to 2 mA behind 500 ohm (pm, own row) | 55 deg | 74.1 deg | 70.5 deg | 72.1 deg | 83.1 deg |
+| margin while sourcing 0 to 2 mA through the charge switch, 0 and 500 ohm (pmsource, own row) | 55 deg | 68.6 deg | 61.7 deg | 63.4 deg | 68.5 deg |
+| margin with the charge switch open (pmopen, own row) | 55 deg | 78.4 deg | 78.0 deg | 79.7 deg | 77.4 deg |
+| Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.074 mV | 0.055 mV | 0.045 mV | 0.106 mV |
 | comparator delay to the logic input (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
 | bias start-up after the supply ramp (startup) | 5 us | 0 us | 0 us | 0 us | 0 us |
 | highest switch enable, vdda up with vddd at 0 (powerup, own row) | 0.3 V | 0.050 V | 0.054 V | 0.050 V | 0.053 V |
@@ -236,8 +243,21 @@ Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.85 % from the e
 | input noise referred to Cext at 30 pF (noise, .noise estimate) | 0.1 pF, stretch | 0.015 pF | | | |
 | comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 1.25 mV | | | |
 
-The buffer is designed for 60 deg of phase margin at every load and operating point, against the
-55 deg limit. Its margin while sourcing stays above 61.9 deg over 8 mismatch samples at tt.
+Over 8 mismatch samples at tt, the margin while sourcing behind 500 ohm stays above 69.4 deg (pm)
+and through the charge switch above 62.1 deg (pmsource), every switch gate stays under 0.063 V in
+the three supply orders (powerup), and the overshoot from 0.2 V behind 500 ohm is 52.3 to 61.3 mV
+(charge). With no series resistance the overshoot misses its limit after four recorded attempts
+(doc/failures.md). The charge path's 120 ohm, which holds the margin at 0 ohm, costs settling
+margin: from 0.2 V behind 500 ohm the eight samples settle to 0.69 to 2.45 mV at 600 ns, against
+the 1.8 mV of the stand-in row, and no row holds the settling under mismatch.
+
+The specification takes mismatch at typical only. The same eight samples run at the cold corners
+(`signoff sim signoff/pocketsense.toml pm pmsource --corner ss_cold,ff_cold`, outside CI) give a
+sourcing margin as low as 27.4 deg at ff_cold and 48.3 deg at ss_cold in the pm bench, and 20.7 deg
+at ff_cold and 38.4 deg at ss_cold through the charge switch, where four and five of the eight
+samples fall under 55 deg.
+The channel before the charge path's resistor gave the same 27.3 deg at ff_cold, so the buffer's
+boost carries this weakness from its first cut. It is listed in doc/failures.md.
 
 ### Drawn core
 
@@ -289,21 +309,22 @@ The real-number model (model/ps_afe.sv) takes every parameter from short block r
 netlist at each corner, and agrees with the transistors on Tref within 0.31 % at 20, 30 and 70 pF at
 every corner (doc/linearity.md). The curve below runs it with ps_core from 20 to 70 pF in 1 pF steps
 (`make linearity`), and the points are transistor conversions at 30 pF (the convert bench,
-`signoff sim benches/convert.toml convert --at cext=30p` at the four corners) and 70 pF (conv, CI run).
-At 30 pF the transistors give 468, 693, 473 and 396 counts, exactly the model's counts. The count follows the equation within one count everywhere. Because the conversion is
-logarithmic, the slope falls from 13 to 28 counts/pF at 20 pF to 2.4 to 5.6 counts/pF at 70 pF.
+`signoff sim benches/convert.toml convert --at cext=30p` at the four corners) and 70 pF (conv, in the
+release run of the Results above).
+At 30 pF the transistors give 468, 694, 474 and 396 counts at tt, ss_cold, ss_hot and ff_cold, against the model's 468, 693, 473 and 396. The model's count follows the equation within 1.06 counts everywhere. Because the conversion is
+logarithmic, the slope falls from 13 to 28 counts/pF at 20 pF to 2.5 to 5.6 counts/pF at 70 pF.
 
 ![Count against Cext at the four corners: model (lines) and transistors (points)](count_cext.png)
 
 | Corner | 20 pF | 30 pF | 50 pF | 70 pF | Slope at 70 pF |
 |---|---|---|---|---|---|
 | tt | 319 | 468 | 622 | 704 | 3.40 counts/pF |
-| ss_cold | 448 | 693 | 952 | 1089 | 5.63 counts/pF |
+| ss_cold | 448 | 693 | 952 | 1089 | 5.60 counts/pF |
 | ss_hot | 305 | 473 | 650 | 744 | 3.77 counts/pF |
-| ff_cold | 284 | 396 | 512 | 572 | 2.37 counts/pF |
+| ff_cold | 284 | 396 | 511 | 572 | 2.51 counts/pF |
 
-These counts are from the model with parameters from the extracted core's block runs (`make
-linearity`, build/linearity/linearity.csv).
+These counts are from the model with parameters from the block runs of the extracted core (`make
+linearity`, doc/linearity.md).
 
 ### Curves
 
@@ -312,8 +333,9 @@ core):
 
 ![Vint, Vref and the comparator output around the trip](trip.png)
 
-The buffer's phase margin against its load and against the DC current it sources (pm bench at the
-four corners):
+The buffer's phase margin against its load (pm bench) and against the DC current it sources through
+the closed charge switch and the pad cell (pmsource bench), at the four corners, with no series
+resistance (solid) and behind 500 ohm (dashed), from `python3 doc/plots.py pm`:
 
 ![Buffer phase margin against load and output current](buffer_pm.png)
 
@@ -359,8 +381,8 @@ in the 600 ns charge phase and gives a count that depends on the conversion befo
 
 | Figure | Status | Reason |
 |---|---|---|
-| Vcharge error, peak charge current and Vcp overshoot at ss_hot (charge) | no result | the charge bench's transient stalls 2 ns after charge is asserted, on a protection diode of the kit's pad cell at 125 C, before the buffer responds. Three attempts are recorded in doc/failures.md. The conv bench passes the same charge phase at ss_hot with a residual of 0.03 mV. Best figures at the other corners: 0.11 mV, 1.25 mA and 84.7 mV |
-| Vcp overshoot over 8 mismatch samples (charge) | not in CI | sample 1 crawled to the 30-minute limit, the other seven gave 62.6 to 67.9 mV against 100 mV |
+| Vcharge error, peak charge current and Vcp overshoot at ss_hot from 0 V (charge) | no result | in ngspice the area diode of the dantenna in the kit's pad cell steps its reverse current 1000-fold at 0.103 V, and at 125 C the charge from 0 V stops there 2 ns after charge is asserted (review R15). The same bench from 0.2 V stands in with limits cut by a tenth and meets them: 1.46 mV, 1.21 mA and 63.8 mV behind 500 ohm. The conv bench passes the same charge phase at ss_hot with a residual of 0.61 mV |
+| Vcp overshoot with no series resistance (charge, own rows) | missed | 122.4 to 134.0 mV from 0.2 V at the four corners against 90 mV. The boost keeps sourcing for 20 to 40 ns after Vcp arrives, and the charge path's resistor carries that current as a step on Vcp. Four attempts are recorded in doc/failures.md. Behind 500 ohm every overshoot row holds |
 
 The eight-channel front end with per-channel phase timing is the next step and is not part of this
 IP.

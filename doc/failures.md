@@ -303,3 +303,15 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   ngspice's thread count left at its default, so the stop depends on rounding, as the tool notes
   say of the dantenna. The mismatch row over the three orders is taken at tt, as the specification
   asks; the other corners hold the orders without mismatch.
+
+## Buffer margin under mismatch at the cold corners
+
+- **The sourcing margin falls under 55 deg with mismatch at ff_cold and ss_cold.** The rows take
+  mismatch at typical, as the specification does. Run at the cold corners (`signoff sim
+  signoff/pocketsense.toml pm pmsource --corner ss_cold,ff_cold`, 8 samples, schematic), the pm
+  bench gives 27.4 deg at ff_cold and 48.3 deg at ss_cold with 2 mA behind 500 ohm, and pmsource
+  gives 20.7 deg at ff_cold (samples 4 and 7, at 0.2 and 2 mA) and 38.4 deg at ss_cold (five samples
+  at 2 mA). The channel at the commit before the charge path's resistor gave 27.3 deg at ff_cold in
+  the pm bench, so the weakness comes with the boost's offset pairs, whose thresholds rest on
+  matching. No fix has been tried yet.
+
