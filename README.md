@@ -33,10 +33,12 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operati
 conversion and its timing, the results at each corner, the production test and the curves.
 
 In the last CI run, `signoff run signoff/pocketsense_core.toml` ended SIGNOFF PASS, and `signoff run
-signoff/pocketsense.toml` ended SIGNOFF OPEN with 35 of 38 rows met. The three open rows are the charge
-bench's figures at ss_hot, whose transient stalls on a protection diode of the kit's pad cell at
-125 C. They stand on `signoff/pending` with the other listed items, and the datasheet gives each
-figure not met with its reason.
+signoff/pocketsense.toml` ended SIGNOFF OPEN with 56 of 61 rows met (doc/runtime.md). Three open rows
+are the charge bench's figures at ss_hot, whose transient stops on a protection diode of the kit's
+pad cell at 125 C in ngspice, and rows from 0.2 V stand in for them. The other two are the Vcp
+overshoot with no series resistance, which misses its limit after four recorded attempts. They
+stand on `signoff/pending` with the eight-channel front end, and the datasheet gives each figure not
+met with its reason. Only SIGNOFF PASS is signed off, so the channel is not signed off yet.
 
 ## What the count means
 
@@ -94,11 +96,10 @@ It ends with a short result:
       run          build/convert/cext_70p/spec/convert/tt_cext_70p (4 min 44 s)
 
 The count sits a few counts above the equation with nominal values. At 70 pF and tt the conv bench
-counts 703 against 698.5. By the model's parameters at tt (doc/linearity.md), R·(Cint + Cvint) lies
+counts 704 against 698.5. By the model's parameters at tt (doc/linearity.md), R·(Cint + Cvint) lies
 0.9 % above the nominal 6 us, which is worth about 6 counts there. The pad node's 0.47 pF adds to the
 electrode and gives 1.5 counts, while Cvint keeps about one count's worth of the shared charge. The
-model counts 704, as does the convert run above, while conv's counted conversion falls one clock edge
-earlier at 703.
+model counts 704, as do the convert run above and conv.
 
 Draw the core and check its two own rules, then run the tests and both sign-off
 configurations (the command that CI runs, about 20 minutes on 8 cores):
