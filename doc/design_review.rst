@@ -145,6 +145,7 @@ release.
        buffer_pm_sourcing_path_mismatch over 8 samples (pmsource bench, through the closed
        charge switch and the pad cell); charge_overshoot_0ohm and charge_overshoot_from_0v2 at
        0 ohm stand on signoff/pending with their best figures
+   * - R15
      - charge at ss_hot stops 1.96 ns after charge is asserted. The kit's dantenna (dio_ss) in the
        pad cell's secondary protection steps its reverse current 1000-fold at 0.103 V in ngspice
        (0.39 to 379 pA at 125 C), and its 0.7 us transit time turns the step into a charge step

@@ -32,20 +32,22 @@ sg13g2_stdcell at 1.08 to 1.32 V, from -40 to 125 C.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the
 conversion and its timing, the results at each corner, the production test and the curves.
 
-In the last CI run, `signoff run signoff/pocketsense_core.toml` ended SIGNOFF PASS, and `signoff run
-signoff/pocketsense.toml` ended SIGNOFF OPEN with 56 of 61 rows met (doc/runtime.md). Three open rows
-are the charge bench's figures at ss_hot, whose transient stops on a protection diode of the kit's
-pad cell at 125 C in ngspice, and rows from 0.2 V stand in for them. The other two are the Vcp
-overshoot with no series resistance, which misses its limit after four recorded attempts. They
-stand on `signoff/pending` with the eight-channel front end, and the datasheet gives each figure not
-met with its reason. Only SIGNOFF PASS is signed off, so the channel is not signed off yet.
+In the last CI run, on a clean clone in a new virtual environment, `signoff run
+signoff/pocketsense_core.toml` ended SIGNOFF PASS and `signoff run signoff/pocketsense.toml` ended
+SIGNOFF OPEN with 56 of 61 rows met; the release run (`--release`) failed on the same five rows
+(doc/runtime.md). Three of them are the charge bench's figures at ss_hot, whose transient stops on
+a protection diode of the kit's pad cell at 125 C in ngspice, and rows from 0.2 V stand in for them.
+The other two are the Vcp overshoot with no series resistance, which misses its limit after four
+recorded attempts. They stand on `signoff/pending` with the eight-channel front end, and the
+datasheet gives each figure not met with its reason. Only SIGNOFF PASS is signed off, so the channel
+is not signed off yet.
 
 ## What the count means
 
 The count follows R and Cint, which move with the process and the temperature. At 70 pF it runs
-from 571 counts at ff_cold to 1088 at ss_cold over the four sign-off corners, and down to 390 at the
+from 571 counts at ff_cold to 1089 at ss_cold over the four sign-off corners, and down to 390 at the
 fast-and-hot crossing (fast transistors and passives, 125 C, 3.0 V; doc/crossings.md). A 2 pF touch
-moves it by 5 to 11 counts at the corners and by 3 at that crossing. A host therefore never compares
+moves it by 5 to 10 counts at the corners and by 3 at that crossing. A host therefore never compares
 the count with a fixed threshold. It tracks a slowly updated baseline for each electrode and detects
 a touch as a fast rise above it. The test mode's count on the on-chip 30 pF gives each die its own
 reference, and the ratio of an electrode's count to it removes most of the R·Cint spread.
@@ -69,8 +71,9 @@ simulated as schematics, with estimated wire loads on the routes between blocks.
 ## Set-up
 
 The project needs the machine's tools: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
-Verilog 13 (also as ngspice's d_cosim library), Magic and Netgen, the kit's OpenROAD flow under `$FLOW_HOME`, Python 3 with pytest, numpy, gdstk and
-the klayout module (and matplotlib for the plots of `make linearity` and `make window`), and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run
+Verilog 13 (also as ngspice's d_cosim library), Magic and Netgen, the kit's OpenROAD flow under `$FLOW_HOME`, Python 3 with the packages of
+requirements.txt (gdstk, klayout, matplotlib, numpy, pillow and pytest; `python3 -m pip install -r
+requirements.txt`, which `.ci/run` also does), and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run
 whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`.
 

@@ -181,8 +181,8 @@ taken its two synchroniser cycles off.
 ### What the count means
 
 The count follows R and Cint, which move with the process and temperature. At 70 pF it runs from
-571 counts (ff_cold) to 1088 (ss_cold) over the sign-off corners, and down to 390 at the fast-and-hot
-crossing (ff_hot_low, doc/crossings.md). A 2 pF touch moves it by 5 to 11 counts at the corners and
+571 counts (ff_cold) to 1089 (ss_cold) over the sign-off corners, and down to 390 at the fast-and-hot
+crossing (ff_hot_low, doc/crossings.md). A 2 pF touch moves it by 5 to 10 counts at the corners and
 by 3 at that crossing, the thinnest step anywhere in the ranges. A host must therefore
 never compare the count with a fixed threshold. It tracks a slowly updated baseline for each electrode
 and detects a touch as a fast rise above that baseline. The test mode's count, taken on the on-chip
@@ -192,9 +192,8 @@ test-mode count removes most of the R·Cint spread, which moves both alike.
 ## Results
 
 The figures below are from one `signoff run signoff/pocketsense.toml --release` on this machine, on
-the commit that carries this datasheet's circuits (doc/runtime.md), except the margin through the
-charge path, which comes from `signoff sim signoff/pocketsense.toml pmsource` at the four corners
-after that run (its bench had missed the supply monitor's port). The seven cells of the drawn core
+a clean clone of the commit that carries this datasheet's circuits, after its CI run (doc/runtime.md,
+"Release of the single channel"). The seven cells of the drawn core
 are simulated as extracted from their layout, and the rest of the channel (buffer, string, charge
 switch, level-up shifters, supply monitor, test mux, Ctest and the kit's pad cell) as schematics.
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 125 C, wcs
