@@ -21,6 +21,13 @@ c2p top2p 0 2p
 rleak2p top2p 0 1g
 .model swstep sw vt=0.6 vh=0.1 ron=1 roff=1e13
 
+* electrode start
+* In ngspice the pad cell's dantenna steps its reverse current at about 0.1 V. At the fast 125 C
+* crossing the first charge from 0 V stops there, so `make crossings` starts the electrode at 0.2 V
+* when hot. The sign-off corners start it at 0 V.
+.param v0=0
+.ic v(elec)={v0} v(padpin)={v0}
+
 ratest atest 0 1meg
 
 * done counter: the first conversion at each capacitance is discarded, the 2 pF step comes

@@ -88,7 +88,9 @@ if order_cs > 0
     echo "ERROR: the supply monitor still holds with both supplies up"
     let failed = failed + 1
   else
-    let half = vdda_end/2
+    * Half of hold's own peak: with both supplies ramped together at the fast 125 C crossing the
+    * monitor lets go with vdda at 1.28 V, before hold reaches half of the final vdda.
+    let half = vecmax(v(hold))/2
     let t_release = -1
     meas tran t_release when v(hold)=$&half fall=last
     if t_release > 0

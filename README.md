@@ -119,7 +119,7 @@ These run outside CI, and their results are recorded in doc/:
 | make linearity | the model bench at four corners, then the model from 20 to 70 pF | 4 minutes | doc/linearity.md |
 | python3 doc/plots.py | the datasheet's curves from those runs (`python3 doc/plots.py --help`) | seconds | doc/datasheet.md |
 | make window | test-mode runs at 27 C, the Tref extraction and the pass window | 36 minutes on 2 cores | doc/production_test.md |
-| make crossings | each block's shortest bench at the range crossings | over half an hour | doc/crossings.md |
+| make crossings | each block's shortest bench, the charge bench and the channel at the range crossings | about 2 hours on 2 cores, one of them in four power-up runs that stop in ngspice and time out | doc/crossings.md |
 
 ## Layout of the repository
 

@@ -382,6 +382,9 @@ in the 600 ns charge phase and gives a count that depends on the conversion befo
 |---|---|---|
 | Vcharge error, peak charge current and Vcp overshoot at ss_hot from 0 V (charge) | no result | in ngspice the area diode of the dantenna in the kit's pad cell steps its reverse current 1000-fold at 0.103 V, and at 125 C the charge from 0 V stops there 2 ns after charge is asserted (review R15). The same bench from 0.2 V stands in with limits cut by a tenth and meets them: 1.46 mV, 1.21 mA and 63.8 mV behind 500 ohm. The conv bench passes the same charge phase at ss_hot with a residual of 0.61 mV |
 | Vcp overshoot with no series resistance (charge, own rows) | missed | 122.4 to 134.0 mV from 0.2 V at the four corners against 90 mV. The boost keeps sourcing for 20 to 40 ns after Vcp arrives, and the charge path's resistor carries that current as a step on Vcp. Four attempts are recorded in doc/failures.md. Behind 500 ohm every overshoot row holds |
+| Vcharge error at the range crossing ff_hot_slowrc (fast transistors, slow passives, 125 C, 3.6 V; charge from 0.2 V, `make crossings`) | missed | 9.65 mV behind 500 ohm against 1.8 mV (8.68 to 15.6 mV in two mismatch samples). The buffer sources 0.84 mA there, Vcp overshoots by 70 mV, and the buffer's current then falls only about 13 uA under its rest value, so the electrode comes down slowly. No fix was tried; doc/crossings.md |
+| Buffer margin through the charge path with no series resistance at ff_hot_slowrc (pmsource, `make crossings`) | missed | 53.0 deg at 2 mA against 55 deg, 45.4 deg in one of two mismatch samples; 58.8 deg at 1 mA, and a charge at that crossing peaks at 0.84 to 0.94 mA. Every sign-off corner holds 61.7 deg or more |
+| Vcp overshoot with no series resistance at the range crossings (`make crossings`) | missed | 112 to 173 mV, the same late turn-off of the boost as at the corners |
 
 The eight-channel front end with per-channel phase timing is the next step and is not part of this
 IP.

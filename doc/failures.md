@@ -197,11 +197,19 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
 - **A charge from 0 V with no series resistance crawls at tt.** With rser 0 the pad reaches the
   step within the switch's first nanosecond, and at tt the run had the pad at 0.108 V after 2.08 ns
   of simulated time. Rows at 0 ohm therefore start from 0.2 V as well.
-- **The 125 C crossings miss the settling and overshoot limits from 0.2 V.** At ff_hot_slowrc behind
-  500 ohm the settling error is 7.9 mV (13.8 mV in one sample) against 1.8 mV, as the buffer sources
-  only 0.86 mA and recovers slowly, and at ff_hot_low it is 1.90 mV with 90.0 and 92.9 mV of
-  overshoot in the two samples against 90 mV (`make crossings`, schematic). With no series
-  resistance the overshoot at the crossings is 134 to 236 mV.
+- **The 125 C crossings miss the settling and overshoot limits from 0.2 V.** Before the charge path
+  resistor, at ff_hot_slowrc behind 500 ohm the settling error was 7.9 mV (13.8 mV in one sample)
+  against 1.8 mV, and at ff_hot_low 1.90 mV with 90.0 and 92.9 mV of overshoot in the two samples
+  against 90 mV. With the 120 ohm charge path (`make crossings`, schematic) ff_hot_low holds behind
+  500 ohm (0.91 mV and 80.4 mV; 0.82 to 0.92 mV and 80.8 to 84.0 mV in the two samples), but
+  ff_hot_slowrc settles to 9.65 mV (8.68 to 15.6 mV in the samples) and sources 0.84 mA (0.79 mA
+  in sample 1, which settles to 15.6 mV, under the 0.8 mA of charge_slew_current). In its waveform the buffer's current rises
+  over 170 ns to 0.84 mA, Vcp overshoots by 70 mV and the electrode by 40 mV about 400 ns after
+  charge is asserted, and then the buffer's output current falls only about 13 uA under its rest
+  current, so the electrode comes down through 500 ohm at about 0.15 mV/ns and is still 9.7 mV high
+  at 600 ns. It is the boost's late turn-off of the 0-ohm overshoot below, at the crossing where the
+  slew is longest; no fix was tried here. With no series resistance the overshoot at the crossings
+  is 112 to 173 mV (was 134 to 236 mV).
 
 ## Charge with no series resistance
 
@@ -315,3 +323,29 @@ Each note gives what failed, its cause and the fix. Figures name the run that sh
   the pm bench, so the weakness comes with the boost's offset pairs, whose thresholds rest on
   matching. No fix has been tried yet.
 
+
+## Range crossings on the released channel
+
+`make crossings` on the channel with the supply monitor and the 120 ohm charge path (doc/crossings.md,
+schematic with the drawn cells extracted):
+
+- **The margin through the charge path misses at ff_hot_slowrc with no series resistance.** pmsource
+  gives 53.0 deg at 2 mA, and 45.4 deg in mismatch sample 1, against 55 deg; 58.8 deg at 1 mA. A
+  charge at that crossing peaks at 0.84 to 0.94 mA, so the loop does not reach 2 mA there, but the
+  row takes 0.2 to 2 mA. No fix was tried, and the cause was not analysed beyond the run; attempt 1
+  above showed the trade that any change of the charge path's resistance meets: ohms that help the
+  0-ohm electrode cost margin and settling behind 500 ohm.
+- **The powerup bench looked for the monitor's release at half the final vdda.** With both supplies
+  ramped together over 100 us at the fast 125 C crossings the monitor lets go with vdda at 1.25 to
+  1.31 V and vddd at 0.45 to 0.47 V, as its reference current, and with it both thresholds, falls
+  with vdda; hold never reached 1.5 V, the measure found nothing and the runs gave no value. Fix:
+  the bench takes half of hold's own peak. The gates stay under 64 mV in those runs.
+- **Power-up with vdda first and 100 us ramps stops at the fast 125 C crossings.** The floating pad,
+  charged by leakage at about 0.25 mV/us, reaches the dantenna's step at 0.103 V 380 us into the
+  run, after both supplies are up, and ngspice stops there until the 30-minute time-out. Up to
+  380 us every gate stays under 36 mV. It stands on signoff/pending with a 'tool:' reason.
+- **The channel's first charge from 0 V stops at ff_hot_low.** The run before the supply monitor
+  and the charge path resistor completed it; this one gave no result in 30 minutes, and copies ended
+  at 3 us and 6 us show the stop in the first charge, where the pad crosses the dantenna's step at
+  125 C as the charge bench does at ss_hot. Fix: conv takes the electrode's start as v0, 0 V by default (the printed figures
+  at tt are unchanged), and `make crossings` starts the hot crossing at 0.2 V.

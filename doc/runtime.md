@@ -37,7 +37,11 @@ the same work should take about 55 minutes.
 
 The runs outside CI took, on this machine: `make convert` about 5 minutes on one core, `make
 linearity` 4 minutes, `make window` 36 minutes of wall time and 65 CPU-minutes on 2 cores (15 test-mode
-runs, 8 of them mismatch samples), and `make flow` about 2 minutes.
+runs, 8 of them mismatch samples), and `make flow` about 2 minutes. On the released channel the blocks' step of `make crossings` took
+99 minutes of wall time on 2 cores, an hour of it in four power-up runs at the fast 125 C crossings
+that stop in ngspice and run into their 30-minute time-out. Its two charge steps took under 2
+minutes each and conv at ff_hot_low from 0.2 V 8 minutes; tmode ran beside an earlier conv run and
+ended within its 30 minutes (doc/crossings.md).
 
 ## Release run
 
