@@ -56,24 +56,28 @@ no out_of_reach record in the locked limits, so no release can be cut while they
 ## Release of the single channel
 
 With the supply monitor, the 120 ohm charge path, the stand-in charge rows from 0.2 V and the
-sourcing-margin rows through the charge path, one whole `.ci/run` on a clean clone of main, with an
-empty HOME and in a new Python virtual environment that held none of the project's packages (it
-installed requirements.txt), took 15 min 18 s of wall time and 107 core-minutes (6,340 s user and
-69 s system time) on this machine's 8 cores, and exited 0. pytest ran 79 tests in 8 s.
-`signoff run signoff/pocketsense_core.toml` ended SIGNOFF PASS. `signoff run signoff/pocketsense.toml`
-ended SIGNOFF OPEN: its spec group met 56 of 61 rows in 788 s, the goal (total_power_mw 5.7671) and
-the three planted faults (96 s) passed, and the five open rows are the five figures on
-signoff/pending: vcharge_settle, charge_overshoot and charge_slew_current, which give no value at
-ss_hot where the charge from 0 V stops with "Timestep too small" at 1.002 us on the pad cell's
-dantenna, and charge_overshoot_from_0v2 (134.0 mV at ss_hot) and charge_overshoot_0ohm (122.4 to
-131.9 mV), the Vcp overshoot with no series resistance against 90 mV. On a 2-core machine the same
-work should take about 55 minutes.
+sourcing-margin rows through the charge path, `.ci/run` ran twice on clean clones of main, each with
+an empty HOME and in a new Python virtual environment that held none of the project's packages (it
+installed requirements.txt), on this machine's 8 cores. Both exited 0. The first took 15 min 18 s of
+wall time and 107 core-minutes (6,340 s user and 69 s system time); the second, on the commit that
+added the crossings' bench changes (conv's electrode start v0, powerup's release measure), took
+15 min 42 s and 108 core-minutes (6,387 s user and 72 s system time). In each, pytest ran 79 tests
+in under 10 s, `signoff run signoff/pocketsense_core.toml` ended SIGNOFF PASS, and `signoff run
+signoff/pocketsense.toml` ended SIGNOFF OPEN: its spec group met 56 of 61 rows (788 s and 796 s),
+the goal (total_power_mw 5.7671) and the three planted faults passed, and the five open rows are
+the five figures on signoff/pending: vcharge_settle, charge_overshoot and charge_slew_current, which
+give no value at ss_hot where the charge from 0 V stops with "Timestep too small" at 1.002 us on the
+pad cell's dantenna, and charge_overshoot_from_0v2 (134.0 mV at ss_hot) and charge_overshoot_0ohm
+(122.4 to 131.9 mV), the Vcp overshoot with no series resistance against 90 mV. On a 2-core machine
+the same work should take about 55 minutes.
 
-`signoff run signoff/pocketsense.toml --release`, run once on the same clone after CI, took 19 min
-2 s of wall time and 111 core-minutes (6,611 s user and 65 s system time) while `make crossings` ran
-on 2 other cores, and ended SIGNOFF FAIL (exit 1). Its spec group met the same 56 of 61 rows in
-1,029 s and failed on the same five rows: under --release a pending row does not excuse a failure.
-The goal (total_power_mw 5.7671) and the three planted faults (112 s) passed. Three of the five
-rows are the ngspice stop on the kit's pad cell, whose stand-in rows from 0.2 V are met, and two are
-the overshoot at 0 ohm, which stays unmet with its best figure after four recorded attempts
+`signoff run signoff/pocketsense.toml --release` ran once on each clone after its CI run. On the
+second, alone on the machine, it took 15 min 15 s of wall time and 105 core-minutes (6,209 s user
+and 64 s system time); on the first, beside `make crossings` on 2 other cores, 19 min 2 s and 111
+core-minutes. Both ended SIGNOFF FAIL (exit 1): the spec group met the same 56 of 61 rows (820 s and
+1,029 s) and failed on the same five rows, since under --release a pending row does not excuse a
+failure. The goal (total_power_mw 5.7671) and the three planted faults passed. The figures of the
+second release run equal those of its CI run row for row (values.csv). Three of the five rows are
+the ngspice stop on the kit's pad cell, whose stand-in rows from 0.2 V are met, and two are the
+overshoot at 0 ohm, which stays unmet with its best figure after four recorded attempts
 (doc/failures.md).
