@@ -95,15 +95,12 @@ end
 if v(lo)[0] > 0.01*vh
   echo "ERROR: static shifter output low at $&v(lo)[0] V"
 end
-* The charge path holds a series resistor ahead of its TG, so the TG is read from the inner node.
-let r_chg = (v(xchg.src) - v(chg_b))/abs(i(vcd1))
-let r_chg_path = 10m/abs(i(vcd1))
+let r_chg = 10m/abs(i(vcd1))
 let r_shr = 10m/abs(i(vsd1))
 let r_tc = 10m/abs(i(vtd1))
 let r_ts = 10m/abs(i(vtd2))
 let npt = length(r_chg)
 let ron_charge = r_chg[npt-1]
-let r_charge_path = r_chg_path[npt-1]
 let ron_share_max = vecmax(r_shr)
 let ron_test_max = max(vecmax(r_tc), vecmax(r_ts))
 let ron_rdis = 10m/abs(i(vrd)[0])
@@ -111,7 +108,6 @@ let r_rdis = 1/abs(i(vrm)[0])
 let r_rdis_k = r_rdis/1000
 let ron_rdis_pct = 100*ron_rdis/r_rdis
 echo "ron_charge_ohm = $&ron_charge"
-echo "r_charge_path_ohm = $&r_charge_path"
 echo "ron_share_max_ohm = $&ron_share_max"
 echo "ron_rdis_pct = $&ron_rdis_pct"
 echo "ron_test_max_ohm = $&ron_test_max"
