@@ -62,12 +62,12 @@ CROSSINGS := ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
 CROSSING_BENCHES := pm pmsource pmopen cdelay startup powerup supmon switches offset
 
 # A charge from 0 V crosses the step of the pad cell's dantenna in ngspice. At 125 C it stops there, so
-# the hot crossings start the electrode at 0.2 V, as the stand-in rows at ss_hot do, in the charge
-# bench and in the channel's first conversion. At -40 C one of the mismatch samples crawls there with
-# no series resistance, so the cold crossing runs without samples.
+# the charge bench starts the electrode at 0.2 V at every crossing, with 2 mismatch samples, as the
+# stand-in rows at ss_hot do, and so does the channel's first conversion at the hot crossing. The cold
+# crossing also charges from 0 V without samples, since at -40 C one of the mismatch samples crawls
+# from 0 V with no series resistance.
 CHARGE_COLD := ss_cold_fastrc
-CHARGE_HOT := ff_hot_low,ff_hot_slowrc
-CHARGE_HOT_V0 := 0.2
+CHARGE_V0 := 0.2
 
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
@@ -76,9 +76,9 @@ crossings: rtl layout
 		--out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log || status=1; \
 	signoff sim crossings/crossings.toml charge --corner $(CHARGE_COLD) --at v0=0 --at rser=0,500 --samples 0 -j 2 \
 		--out $(BUILD)/crossings/charge_cold | tee $(BUILD)/crossings/charge_cold.log || status=1; \
-	signoff sim crossings/crossings.toml charge --corner $(CHARGE_HOT) --at v0=$(CHARGE_HOT_V0) --at rser=0,500 \
-		--samples 2 -j 2 --out $(BUILD)/crossings/charge_hot | tee $(BUILD)/crossings/charge_hot.log || status=1; \
-	signoff sim crossings/crossings.toml conv --corner ff_hot_low --at v0=$(CHARGE_HOT_V0) --samples 0 \
+	signoff sim crossings/crossings.toml charge --corner $(CROSSINGS) --at v0=$(CHARGE_V0) --at rser=0,500 \
+		--samples 2 -j 2 --out $(BUILD)/crossings/charge | tee $(BUILD)/crossings/charge.log || status=1; \
+	signoff sim crossings/crossings.toml conv --corner ff_hot_low --at v0=$(CHARGE_V0) --samples 0 \
 		--out $(BUILD)/crossings/channel | tee $(BUILD)/crossings/channel.log || status=1; \
 	signoff sim crossings/crossings.toml tmode --corner ff_hot_low --samples 0 \
 		--out $(BUILD)/crossings/tmode | tee $(BUILD)/crossings/tmode.log || status=1; \

@@ -36,8 +36,18 @@ celec elec 0 70p
 vsub sub! 0 0
 
 .control
-save vcp elec en i(vout) i(vsup_ota)
+* The push and pull devices are the PMOS and NMOS cascodes of the output branch. PSP gives ids
+* positive for both as they source into and sink from the output, and it equals each device's drain
+* current. A name that the buffer lacks stops the deck here, so its waveforms are never written.
+save vcp elec en i(vout) i(vsup_ota) @n.xota.xpcr.nsg13_hv_pmos[ids] @n.xota.xncr.nsg13_hv_nmos[ids]
 tran 0.5n 3.95u
+
+* waveforms for benches/charge_transient.py
+let push = @n.xota.xpcr.nsg13_hv_pmos[ids]
+let pull = @n.xota.xncr.nsg13_hv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata charge_waves.txt v(vcp) v(en) i(vout) push pull
 
 * Failed measures keep their old values, so each starts out of range.
 let iq = -1
