@@ -38,7 +38,8 @@ vsub sub! 0 0
 .control
 * The push and pull devices are the PMOS and NMOS cascodes of the output branch. PSP gives ids
 * positive for both as they source into and sink from the output, and it equals each device's drain
-* current. A name that the buffer lacks stops the deck here, so its waveforms are never written.
+* current (checked at tt against 0 V sources in series with both drains). A name that the buffer
+* lacks is an ngspice error at the let below, and no waveform file is written.
 save vcp elec en i(vout) i(vsup_ota) @n.xota.xpcr.nsg13_hv_pmos[ids] @n.xota.xncr.nsg13_hv_nmos[ids]
 tran 0.5n 3.95u
 

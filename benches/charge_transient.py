@@ -79,7 +79,7 @@ def check(waves):
             raise WaveformError(f"{name} holds a value that is not finite")
     if length < MIN_SAMPLES:
         raise WaveformError(f"{length} samples")
-    # wrdata writes 9 digits, so two time points a few fs apart can print alike
+    # wrdata rounds, so two time points a few fs apart can print alike
     if np.any(np.diff(arrays["time"]) < 0) or arrays["time"][-1] <= arrays["time"][0]:
         raise WaveformError("time does not increase")
     for name in ("push", "pull"):
