@@ -36,15 +36,15 @@ celec elec 0 70p
 vsub sub! 0 0
 
 .control
-* The push and pull devices are the PMOS and NMOS cascodes of the output branch. PSP gives ids
+* The push and pull devices are xpush and xncr of ps_ota, on the output node. PSP gives ids
 * positive for both as they source into and sink from the output, and it equals each device's drain
 * current (checked at tt against 0 V sources in series with both drains). A name that the buffer
 * lacks is an ngspice error at the let below, and no waveform file is written.
-save vcp elec en i(vout) i(vsup_ota) @n.xota.xpcr.nsg13_hv_pmos[ids] @n.xota.xncr.nsg13_hv_nmos[ids]
+save vcp elec en i(vout) i(vsup_ota) @n.xota.xpush.nsg13_hv_pmos[ids] @n.xota.xncr.nsg13_hv_nmos[ids]
 tran 0.5n 3.95u
 
 * waveforms for benches/charge_transient.py
-let push = @n.xota.xpcr.nsg13_hv_pmos[ids]
+let push = @n.xota.xpush.nsg13_hv_pmos[ids]
 let pull = @n.xota.xncr.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames

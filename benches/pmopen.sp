@@ -20,7 +20,9 @@ iprobe 0 fb dc 0 ac {ac_i}
 vph ph_src 0 0
 rph ph_src ph_a 50
 xbph ph ph_a vddd 0 sg13g2_buf_1
-xmon vdda vddd 0 hold ps_supmon
+* With both supplies up the supply monitor holds hold low, and a DC source stands in for it so that
+* the operating point does not have to resolve its latch.
+vhold hold 0 0
 xls vdda vddd 0 hold ph en ps_lsup
 
 * open charge switch, pad cell and electrode
