@@ -17,35 +17,36 @@ xncf vcf vcf vssa vssa sg13_hv_nmos w=1u l=2u           $ vcf near 1.25 V, 0.45 
 * the whole input difference on top of that drive, and its shunt xxa or xxb supplies whatever
 * current it draws, so neither direction is limited by a tail. The follower current is the
 * difference of the sink and the load, 15 uA.
-xfa ea inn fsa fsa sg13_hv_pmos w=128u l=0.5u ng=8      $ a pair device in 4.75, same finger
-xrfa sa fsa vssa rppd w=1.47u l=1.6u                    $ 4.75 times xrma, so the rest current is the width ratio
+xfa ea inn fsa fsa sg13_hv_pmos w=128u l=0.5u ng=8      $ a sixth of a pair device, same finger
+xrfa sa fsa vssa rppd w=1.17u l=1.6u                    $ six times xrma, so the pair rests at six follower currents
 xfb eb inp fsb fsb sg13_hv_pmos w=128u l=0.5u ng=8
-xrfb sb fsb vssa rppd w=1.47u l=1.6u
+xrfb sb fsb vssa rppd w=1.17u l=1.6u
 xsea ea ib vssa vssa sg13_hv_nmos w=16u l=1u ng=4
 xseb eb ib vssa vssa sg13_hv_nmos w=16u l=1u ng=4
 xcga da vcf ea vssa sg13_hv_nmos w=8u l=0.5u            $ folds the follower drain down, so da can sit a shunt drive under vdda
 xcgb db vcf eb vssa sg13_hv_nmos w=8u l=0.5u
 xlda da pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2
 xldb db pref vdda vdda sg13_hv_pmos w=32u l=1u ng=2
-xxa sa da vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2      $ 3 mA with 1.4 V of drive at ss_cold
+xxa sa da vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2      $ carries the 3.5 mA peak of a charge at 0 ohm
 xxb sb db vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2
 
 * pair
 * Wide for gm/ID near 20 at rest. The source resistors bound the gain at milliamperes, where
 * the loop would otherwise cross over past the fold pole behind 500 ohm.
-xma foldl inp msa msa sg13_hv_pmos w=608u l=0.5u ng=38  $ 75 uA at rest
+xma foldl inp msa msa sg13_hv_pmos w=768u l=0.5u ng=48  $ 95 uA at rest
 xrma sa msa vssa rppd w=7u l=1.6u                       $ 60 ohm
-xmb foldr inn msb msb sg13_hv_pmos w=608u l=0.5u ng=38
+xmb foldr inn msb msb sg13_hv_pmos w=768u l=0.5u ng=48
 xrmb sb msb vssa rppd w=7u l=1.6u
 
 * push
 * xpush copies the right shunt into vcp and xpushl the left one into the mirror, so the output
-* carries twice the pair's difference. xpush rests at 115 uA, 80 uA of it for the string.
+* carries twice the pair's difference. xpush rests at 130 uA, 80 uA of it for the string.
 xpushl mir da vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2
 xpush out db vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2
 
 * fold and pull
-* xncr is the pull device. It rests at 35 uA and cuts off while the buffer sources.
+* xncr is the pull device. It rests at 55 uA and cuts off while the buffer sources. Under 15 uA
+* at rest the fold would be cut off already and the settling tail would lose half its gain.
 xncl mir vcn foldl vssa sg13_hv_nmos w=36u l=0.5u ng=9
 xncr out vcn foldr vssa sg13_hv_nmos w=36u l=0.5u ng=9
 xnsl foldl mir vssa vssa sg13_hv_nmos w=60u l=0.5u ng=6
