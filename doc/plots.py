@@ -195,15 +195,25 @@ def plot_atest(root, out):
 
 # phase margin
 
+MISMATCH_ROWS = {
+    "buffer_pm_mismatch_corners": "pm at rest, 2 and 72 pF",
+    "buffer_pm_sourcing_mismatch_corners": "pm, 0.2 and 2 mA",
+    "buffer_pm_sourcing_path_mismatch_corners": "pmsource, 0.2 and 2 mA",
+    "buffer_pm_switch_open_mismatch_corners": "pmopen",
+}
+
+
 def read_pm(folder):
     path = folder / "spec" / "values.csv"
     rows = read_csv(path, ["row", "where", "value", "unit", "netlist"])
     points = []
     for row in rows:
-        if row["row"] not in ("buffer_pm", "buffer_pm_sourcing_path"):
+        if row["row"] not in ("buffer_pm", "buffer_pm_sourcing_path", "buffer_pm_sourcing_path_peak", *MISMATCH_ROWS):
             continue
         corner, *settings = row["where"].split()
-        conditions = dict(setting.split("=", 1) for setting in settings)
+        conditions = dict(setting.split("=", 1) for setting in settings if "=" in setting)
+        if "sample" in settings:
+            conditions["sample"] = settings[settings.index("sample") + 1]
         points.append((row["row"], corner, conditions, number(row["value"], path), row["netlist"]))
     if not points:
         raise PlotError(f"{path}: no buffer_pm rows")
@@ -220,7 +230,7 @@ def plot_pm(folder, out):
     corners = list(dict.fromkeys(corner for _, corner, _, _, _ in points))
     netlists = sorted({netlist for *_, netlist in points})
 
-    fig, (load, current) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    fig, (load, current, spread) = plt.subplots(1, 3, figsize=(11, 3.4), sharey=True)
     for index, corner in enumerate(corners):
         color = f"C{index}"
         for rser, style in (("0", "-"), ("500", "--")):
@@ -231,12 +241,23 @@ def plot_pm(folder, out):
             load.plot(*zip(*curve), style, marker="o", color=color, label=corner if rser == "0" else None)
         for rser, style in (("0", "-"), ("500", "--")):
             curve = sorted((si(conditions["iload"]) * 1e3, value) for row, name, conditions, value, _ in points
-                           if row == "buffer_pm_sourcing_path" and name == corner
+                           if row in ("buffer_pm_sourcing_path", "buffer_pm_sourcing_path_peak") and name == corner
                            and float(conditions["rser"]) == float(rser))
             if not curve:
                 raise PlotError(f"no buffer_pm_sourcing_path values at {corner} with rser {rser}")
             current.plot(*zip(*curve), style, marker="o", color=color, label=corner if rser == "0" else None)
-    for axes in (load, current):
+    for offset, row in enumerate(MISMATCH_ROWS):
+        for index, corner in enumerate(corners):
+            values = [value for name, where, conditions, value, _ in points
+                      if name == row and where == corner and "sample" in conditions]
+            if not values:
+                raise PlotError(f"no {row} samples at {corner}")
+            x = index + (offset - 1.5) * 0.18
+            spread.plot([x, x], [min(values), max(values)], color=f"C{index}", linewidth=3)
+            spread.plot([x], [min(values)], marker="_", color="k")
+    spread.set_xticks(range(len(corners)), corners, fontsize=7)
+    spread.set_xlabel("8 mismatch samples, each bar one margin row")
+    for axes in (load, current, spread):
         axes.axhline(PM_LIMIT, color="gray", linestyle=":")
         axes.grid(True)
     load.set_xlabel("load on Vcp (pF)")
@@ -245,7 +266,8 @@ def plot_pm(folder, out):
     load.legend(fontsize=7)
     current.legend(fontsize=7)
     shown = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
-    footer(fig, f"pm and pmsource benches at {', '.join(corners)}, run in {shown}; solid 0 ohm, dashed 500 ohm; the buffer as "
+    footer(fig, f"pm, pmsource and pmopen at {', '.join(corners)}, run in {shown}; solid 0 ohm, dashed 500 ohm; "
+                f"bars: {', '.join(MISMATCH_ROWS.values())};\nbuffer as "
                 f"{' and '.join(netlists)}; dotted: {PM_LIMIT} deg limit")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=80)
@@ -290,7 +312,7 @@ def main(argv=None):
         else:
             folder = Path(args.run) if args.run else ROOT / "build" / "plots" / "pm"
             if not args.run:
-                signoff_sim("signoff/pocketsense.toml", "pm pmsource", PM_CORNERS, folder)
+                signoff_sim("signoff/pocketsense.toml", "pm pmsource pmopen", PM_CORNERS, folder)
             plot_pm(folder, args.out)
     except (PlotError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
