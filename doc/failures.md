@@ -349,3 +349,60 @@ schematic with the drawn cells extracted):
   at 3 us and 6 us show the stop in the first charge, where the pad crosses the dantenna's step at
   125 C as the charge bench does at ss_hot. Fix: conv takes the electrode's start as v0, 0 V by default (the printed figures
   at tt are unchanged), and `make crossings` starts the hot crossing at 0.2 V.
+
+## Class-AB buffer
+
+The boost's two offset pairs and its bleed were thresholds made of small currents (review R17), so
+ps_ota was rebuilt as a class-AB folded cascode: a pair of flipped voltage followers takes the input,
+each pair device sees the whole input difference, the push device copies one follower's shunt into
+Vcp and the fold's NMOS cascode pulls. No threshold is left. The notes below come from the pm,
+pmsource, pmopen and charge benches at the four corners and the three crossings (`signoff sim
+signoff/pocketsense.toml pm pmsource pmopen charge`, schematic buffer with the drawn core extracted)
+unless they name another run.
+
+- **The first cut could not source 0.2 mA.** Its top sources copied the follower shunts through the
+  old PMOS cascodes, whose gate sat 1.1 V under vdda, so the top devices ran into triode at 1 mA
+  (topr at 3.15 V, 1.04 mA out of 3.08 mA in the shunt). Fix: the push devices drive Vcp directly,
+  with no PMOS cascode. The string's 25 kohm sets the output resistance at DC either way (35.7 dB of
+  loop gain).
+- **With a push copy of half the shunt the electrode settled slowly.** A push ratio of 0.5 gave
+  6.17 mV at 600 ns at tt behind 500 ohm. Once the output sources more than its rest current, the pull
+  device cuts off and the push copy alone, 1.75 mS, sets about 1 kohm of closed-loop output
+  resistance. Fix: push ratio 1, a pair six times its follower, 768 um wide for gm/ID near 24.
+- **The margin at milliamperes fell to 45.6 deg** (pmsource, 2 mA behind 500 ohm, tt) as the pair's gm
+  grew with its current and the crossover moved past the fold pole. Fix: 60 ohm of rppd in each pair
+  source (and six times that in each follower source, so the rest current stays a width ratio). The
+  worst sourcing margin is now 87 deg, and 87.6 deg at 3.5 mA.
+- **The charge path's 120 ohm cost settling.** With the new buffer the electrode was 2.21 mV off at
+  600 ns at ss_cold from 0 V. The resistor had held the old buffer's margin with no series resistance
+  (R14); the class-AB buffer keeps 80 deg or more there without it, so ps_swcharge lost the resistor.
+- **The fold clamps leaked 109 uA at rest at ff_hot_low.** The fold nodes sat at 0.45 V, where a fast
+  NMOS diode conducts at 125 C, and the pull device rested at 136 uA. Attempts: a PMOS clamp gated from
+  the follower node (a parasitic loop; no margin at 2 mA) and one gated from its own bias (sources at
+  most 0.85 mA at the hot corners). Fix: vcn lowered, so the fold nodes sit at 0.25 V and the NMOS
+  clamps leak under 1 uA. The followers' common-gate devices keep their own 1.25 V bias (vcf),
+  because on vcn the follower current fell 17 %.
+- **Two of eight mismatch samples at ss_cold settled to 3.45 and 6.83 mV** (vcharge_settle_mismatch,
+  against 1.8 mV). There the pull device rested at 4.5 and 2.7 uA, so the fold was cut off at rest and
+  the settling tail had half the gain. Fix: the pair rests at six follower currents instead of 4.75.
+  The pull device then rests at 26 uA at ss_cold (13.6 uA in the worst sample), and the eight samples
+  settle to 0.02 to 0.13 mV.
+- **The pull device rests at 119 uA at ff_hot_low**, so there the overlap row counts the whole run
+  after the charge (2795 ns, `make crossings`). The constant-gm bias gives 2.35 times the follower
+  current of ss_cold there, while the string current moves by a fifth, and the pull device rests at
+  the class-AB rest current less about half the string current. Attempts: (1) a pair of 4.75 follower
+  currents, 89 uA at ff_hot_low, but the two cut-off samples at ss_cold above; (2) a push ratio of
+  1.5 with 3.5 follower currents, 85 uA, but 1.2 to 1.35 mV at ss_cold and ss_hot nominal and 2.7 uA
+  in the pull at ss_cold; (3) six follower currents, 119 uA. Every sign-off corner holds (83 uA at
+  ss_hot), and the miss stands on pending under crossings.
+- **The release rows cannot be met by a buffer that does not overshoot.** The new buffer brings Vcp
+  to its level from below, 0 to 3.4 mV over it behind 500 ohm and 5 to 8 mV over it with no series
+  resistance. At Vcp's peak the electrode still draws current, and after it the output current falls
+  to 62.6 to 75.2 uA, never under half the string current (36 to 44 uA). Falling under it would take
+  about 12 mV of overshoot at this buffer's gain. None of the sizings above released in any run (the
+  push ratios 0.5, 1, 1.5 and 2, pairs of 2 to 6 follower currents, and 60 to 154 ohm of degeneration).
+  The rows stand on pending with their figures.
+- **pmopen's operating point needs ngspice's transient fallback at tt.** Gmin and source stepping
+  fail with the charge switch open, the pad floating behind 1 Gohm and the shifter latched. The bench
+  now holds hold with a DC source as pmsource does. The transient operating point gives Vcp 1.976 V
+  and a margin between those of the other corners, and signoff notes the fallback.
