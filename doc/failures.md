@@ -360,7 +360,7 @@ pmsource, pmopen and charge benches at the four corners and the three crossings 
 signoff/pocketsense.toml pm pmsource pmopen charge`, schematic buffer with the drawn core extracted)
 unless they name another run.
 
-- **The first cut could not source 0.2 mA.** Its top sources copied the follower shunts through the
+- **The first cut could not source.** Vcp fell by 0.16 V with 0.2 mA drawn and by 0.95 V with 1 mA. Its top sources copied the follower shunts through the
   old PMOS cascodes, whose gate sat 1.1 V under vdda, so the top devices ran into triode at 1 mA
   (topr at 3.15 V, 1.04 mA out of 3.08 mA in the shunt). Fix: the push devices drive Vcp directly,
   with no PMOS cascode. The string's 25 kohm sets the output resistance at DC either way (35.7 dB of
@@ -371,11 +371,11 @@ unless they name another run.
   resistance. Fix: push ratio 1, a pair six times its follower, 768 um wide for gm/ID near 24.
 - **The margin at milliamperes fell to 45.6 deg** (pmsource, 2 mA behind 500 ohm, tt) as the pair's gm
   grew with its current and the crossover moved past the fold pole. Fix: 60 ohm of rppd in each pair
-  source (and six times that in each follower source, so the rest current stays a width ratio). The
-  worst sourcing margin is now 87 deg, and 87.6 deg at 3.5 mA.
+  source (and six times that in each follower source, so the rest current stays a width ratio). pmsource
+  now gives 79.6 deg or more from 0 to 2 mA, and 87.6 deg at 3.5 mA.
 - **The charge path's 120 ohm cost settling.** With the new buffer the electrode was 2.21 mV off at
   600 ns at ss_cold from 0 V. The resistor had held the old buffer's margin with no series resistance
-  (R14); the class-AB buffer keeps 80 deg or more there without it, so ps_swcharge lost the resistor.
+  (R14); the class-AB buffer keeps 79.6 deg or more there without it, so ps_swcharge lost the resistor.
 - **The fold clamps leaked 109 uA at rest at ff_hot_low.** The fold nodes sat at 0.45 V, where a fast
   NMOS diode conducts at 125 C, and the pull device rested at 136 uA. Attempts: a PMOS clamp gated from
   the follower node (a parasitic loop; no margin at 2 mA) and one gated from its own bias (sources at
