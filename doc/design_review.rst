@@ -5,8 +5,8 @@ The architecture was reviewed against the specification and the locked limits be
 circuit was drawn up. Each finding below is a failing case worked by hand from the kit's device
 parameters, with the fix that went into the first circuit and the bench or row that covers it.
 S1 and S2 come from a second reading of the architecture, R9 to R13 from a reading of the
-first cut with its waveforms, and R14 to R16 from a reading of the built channel before its
-release.
+first cut with its waveforms, R14 to R16 from a reading of the built channel before its
+release, and R17 to R21 from a reading of the released channel's netlists and waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,36 @@ release.
        module the project imports.
      - `.ci/run` on a clean clone in a fresh virtual environment with an empty HOME
        (doc/runtime.md)
+   * - R17
+     - the margin through the closed charge path with 72 pF and 8 mismatch samples falls to
+       20.7 deg at ff_cold (sample 4, 2 mA behind 500 ohm) and 38.4 deg at ss_cold, since the
+       boost's thresholds are two offset pairs and a bleed, differences of small currents; the
+       mismatch rows ran at tt alone
+     - major
+     - ps_ota becomes a class-AB folded cascode: a pair of flipped voltage followers, a push
+       device copying one follower's shunt, the fold's cascode as the pull device, no threshold
+       left; 60 ohm of source degeneration bounds the gain at milliamperes and a 20 pF floor on
+       Vcp holds the light-load crossover near 30 MHz
+     - buffer_pm_mismatch_corners, buffer_pm_sourcing_mismatch_corners,
+       buffer_pm_sourcing_path_mismatch_corners and buffer_pm_switch_open_mismatch_corners over 8
+       samples at every corner (67.1 deg worst, ff_cold); buffer_pm_sourcing_path_peak to 3.5 mA;
+       the same rows with 2 samples at the three crossings (`make crossings`, doc/crossings.md)
+   * - R18
+     - a charge of 70 pF at tt with no series resistance overshoots Vcp by 125 mV and the output
+       current never pulls below zero; at ff_hot_slowrc behind 500 ohm the electrode is 9.6 mV
+       off at 600 ns
+     - major
+     - the class-AB buffer brings Vcp to its level from below, with 8 mV or less of overshoot
+       and the pull device cut off while it sources, so the two never fight; the charge path
+       loses its 120 ohm
+     - the charge rows at 0 and 500 ohm (overshoot, crossings, undershoot, overlap, settling),
+       their mismatch rows at tt and ss_cold and their crossings; the release rows miss, since
+       after a peak that the electrode still draws from the output current settles to the string
+       current and never falls under half of it (signoff/pending, doc/failures.md)
+   * - R19
+     - any standing current added on Vcp costs about 0.19 deg of margin a microampere where the
+       margin is thinnest (ff_cold, ff_hot_low)
+     - major
+     - nothing is added on Vcp: the string's 80 uA is carried by the push device, and the floor
+       and compensation capacitors draw no current
+     - buffer_pm and buffer_pm_switch_open at every corner (68.0 deg worst) and at the crossings
