@@ -189,6 +189,48 @@ and detects a touch as a fast rise above that baseline. The test mode's count, t
 30 pF, gives a reference for each die and each temperature: the ratio of an electrode's count to the
 test-mode count removes most of the R·Cint spread, which moves both alike.
 
+## Buffer
+
+ps_ota drives Vcp and, through the string, Vref. It is a load-compensated folded cascode with no
+Miller capacitor, class AB in both directions. Its input is a pair of flipped voltage followers:
+the source of each pair device sits one follower drive above the other input, so each device sees
+the whole input difference, and a shunt PMOS supplies whatever current the device draws. The push
+device copies the right shunt straight onto Vcp, a second copy feeds the fold's mirror, and the
+fold's NMOS cascode is the pull device. The output current is twice the pair's difference. At rest
+the push device carries 130 uA (80 uA of it for the string) and the pull device 55 uA at typical.
+When the charge switch closes and Vcp collapses onto the electrode, the right pair device takes up
+to 3.5 mA, the pull device turns off, and the push device sources until Vcp is back. No threshold
+or integrator sets the switch-over, so the buffer brings Vcp to its level from below. Vcp/Vref
+stays a string ratio, so nothing in the count moves.
+
+sizing/size_ota.py sizes the buffer at ss_cold from the gm/ID tables, with the pull device's rest
+current as the constraint that sets the pair (at least 20 uA at ss_cold, so the fold stays on
+through the settling tail), and estimates the margin over 2 to 72 pF with 0 and 500 ohm.
+
+| Figure | size_ota.py estimate, ss_cold | bench, ss_cold |
+|---|---|---|
+| push and pull devices at rest | 96 and 24 uA | 98 and 26 uA (pm bench, operating point) |
+| the same at ff_hot_low | 201 and 115 uA | 204 and 119 uA |
+| fb node capacitance | 0.92 pF | 0.80 pF (gate capacitances at the operating point) |
+| loop gain at DC, string loaded | 35.8 dB | 37.9 dB (pm, 2 pF) |
+| margin at 2 pF | 77.8 deg at 23.8 MHz | 73.2 deg at 15.8 MHz (pm) |
+| margin at 72 pF behind 500 ohm | 115.9 deg | 111.3 deg (pm) |
+
+The estimate uses one pole each for the fold, the follower loop and the mirror, and reads high by
+up to 5 deg.
+
+| Buffer figure (charge and pm benches) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Vcp | 1.976 V | 1.976 V | 1.975 V | 1.977 V |
+| buffer current at rest | 0.54 mA | 0.38 mA | 0.63 mA | 0.51 mA |
+| peak charge current, 0 and 500 ohm, from 0.2 V | 3.0 and 1.7 mA | 2.9 and 1.7 mA | 2.5 and 1.4 mA | 3.5 and 1.9 mA |
+
+Vcp sits 23 to 25 mV under 2.0 V. The string loads the buffer's output to 38 dB of loop gain, and
+Vref follows Vcp by the string ratio, so the offset does not enter the count. These figures are
+from `signoff run signoff/pocketsense.toml` on the commit that carries this buffer, schematic buffer
+with the drawn core extracted, and the ss_hot column is taken from 0.2 V, where the charge from 0 V
+stops in ngspice (review R15).
+
 ## Results
 
 The figures below are from one `signoff run signoff/pocketsense.toml --release` on this machine, on
