@@ -31,9 +31,9 @@ xxa sa da vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2      $ carries the 3.5 mA pea
 xxb sb db vdda vdda sg13_hv_pmos w=40u l=0.5u ng=2
 
 * pair
-* Wide for gm/ID near 20 at rest. The source resistors bound the gain at milliamperes, where
+* Wide for gm/ID near 24 at rest. The source resistors bound the gain at milliamperes, where
 * the loop would otherwise cross over past the fold pole behind 500 ohm.
-xma foldl inp msa msa sg13_hv_pmos w=768u l=0.5u ng=48  $ 95 uA at rest
+xma foldl inp msa msa sg13_hv_pmos w=768u l=0.5u ng=48  $ 74 uA at rest, and xmb 118 uA, tilted by the string
 xrma sa msa vssa rppd w=7u l=1.6u                       $ 60 ohm
 xmb foldr inn msb msb sg13_hv_pmos w=768u l=0.5u ng=48
 xrmb sb msb vssa rppd w=7u l=1.6u
