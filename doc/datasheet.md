@@ -259,17 +259,23 @@ Over 8 mismatch samples at tt the test-mode count lies 0.09 to 0.86 % from the e
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Vcharge error 600 ns into charge, from 0 V (charge) | 2 mV | 0.94 mV | 1.28 mV | no result | 0.025 mV |
-| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 1.8 mV | | | 1.46 mV | |
-| peak charge current, from 0 V (charge) | 0.8 mA | 1.21 mA | 1.51 mA | no result | 1.38 mA |
-| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 0.8 mA | | | 1.21 mA | |
-| Vcp overshoot while charging from 0 V behind 500 ohm (charge, own row) | 100 mV | 64.9 mV | 77.3 mV | no result | 54.5 mV |
-| the same from 0.2 V behind 500 ohm (charge, own row) | 90 mV | | | 63.8 mV | |
-| the same from 0.2 V with no series resistance (charge, own rows) | 90 mV | 124.7 mV | 131.9 mV | 134.0 mV | 122.4 mV |
-| buffer phase margin, 2 to 72 pF, 0 and 500 ohm (pm) | 55 deg | 68.2 deg | 68.8 deg | 68.5 deg | 58.4 deg |
-| margin while sourcing 0.2 to 2 mA behind 500 ohm (pm, own row) | 55 deg | 74.1 deg | 70.5 deg | 72.1 deg | 83.1 deg |
-| margin while sourcing 0 to 2 mA through the charge switch, 0 and 500 ohm (pmsource, own row) | 55 deg | 68.6 deg | 61.7 deg | 63.4 deg | 68.5 deg |
-| margin with the charge switch open (pmopen, own row) | 55 deg | 78.4 deg | 78.0 deg | 79.7 deg | 77.4 deg |
+| Vcharge error 600 ns into charge, from 0 V (charge) | 2 mV | 0.097 mV | 0.123 mV | no result | 0.043 mV |
+| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 1.8 mV | | | 0.197 mV | |
+| the same from 0.2 V behind 500 ohm, 8 samples (charge, own row) | 1.8 mV | 0.129 mV | 0.109 mV | | |
+| peak charge current, from 0 V (charge) | 0.8 mA | 1.93 mA | 1.99 mA | no result | 2.19 mA |
+| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 0.8 mA | | | 1.45 mA | |
+| Vcp overshoot while charging from 0 V behind 500 ohm (charge, own row) | 100 mV | 0.30 mV | 3.42 mV | no result | 1.01 mV |
+| the same from 0.2 V, 0 and 500 ohm (charge, own row) | 90 mV | | | 2.14 mV | |
+| the same from 0.2 V with no series resistance (charge, own row) | 90 mV | 5.31 mV | 6.58 mV | | 6.70 mV |
+| crossings of the settled Vcp after its peak (charge, own rows) | 2 | 0 | 0 | 0 | 1 |
+| undershoot after the peak (charge, own rows) | 10 mV, 9 mV from 0.2 V | 0 mV | 0.40 mV | 0 mV | 1.88 mV |
+| push and pull devices both over 0.1 mA (charge, own rows) | 30 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| output current under half the string current after Vcp's peak (charge, own rows) | 50 ns | never | never | never | never |
+| buffer phase margin, 2 to 72 pF, 0 and 500 ohm (pm) | 55 deg | 71.9 deg | 73.2 deg | 75.0 deg | 68.3 deg |
+| margin while sourcing 0.2 to 2 mA behind 500 ohm (pm, own row) | 55 deg | 106.9 deg | 101.8 deg | 107.8 deg | 104.1 deg |
+| margin while sourcing 0 to 2 mA through the charge switch, 0 and 500 ohm (pmsource, own row) | 55 deg | 84.4 deg | 85.7 deg | 89.2 deg | 79.6 deg |
+| the same at 3 and 3.5 mA with no series resistance (pmsource, own row) | 55 deg | 89.4 deg | 89.6 deg | 91.7 deg | 87.6 deg |
+| margin with the charge switch open (pmopen, own row) | 55 deg | 71.5 deg | 72.9 deg | 74.6 deg | 68.0 deg |
 | Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.074 mV | 0.055 mV | 0.045 mV | 0.106 mV |
 | comparator delay to the logic input (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
 | bias start-up after the supply ramp (startup) | 5 us | 0 us | 0 us | 0 us | 0 us |
@@ -284,21 +290,16 @@ Over 8 mismatch samples at tt the test-mode count lies 0.09 to 0.86 % from the e
 | input noise referred to Cext at 30 pF (noise, .noise estimate) | 0.1 pF, stretch | 0.015 pF | | | |
 | comparator offset sigma, 30 samples (offset) | 3 mV, stretch | 1.25 mV | | | |
 
-Over 8 mismatch samples at tt, the margin while sourcing behind 500 ohm stays above 69.4 deg (pm)
-and through the charge switch above 62.1 deg (pmsource), every switch gate stays under 0.063 V in
-the three supply orders (powerup), and the overshoot from 0.2 V behind 500 ohm is 52.3 to 61.3 mV
-(charge). With no series resistance the overshoot misses its limit after four recorded attempts
-(doc/failures.md). The charge path's 120 ohm, which holds the margin at 0 ohm, costs settling
-margin: from 0.2 V behind 500 ohm the eight samples settle to 0.69 to 2.45 mV at 600 ns, against
-the 1.8 mV of the stand-in row, and no row holds the settling under mismatch.
+Every margin row is also taken in 8 mismatch samples at every corner. The worst sample gives
+67.3 deg at rest with 2 pF (pm, ff_cold), 100.7 deg while sourcing 2 mA behind 500 ohm (pm,
+ss_cold), 87.0 deg through the charge switch (pmsource, ff_cold) and 67.1 deg with the switch open
+(pmopen, ff_cold). The margin plot under Curves shows the spread of each row at each corner. In 8
+samples at tt and ss_cold the electrode settles to 0.02 to 0.13 mV at 600 ns from 0.2 V behind
+500 ohm, and with no series resistance Vcp overshoots by 7.5 mV at most.
 
-The specification takes mismatch at typical only. The same eight samples run at the cold corners
-(`signoff sim signoff/pocketsense.toml pm pmsource --corner ss_cold,ff_cold`, outside CI) give a
-sourcing margin as low as 27.4 deg at ff_cold and 48.3 deg at ss_cold in the pm bench, and 20.7 deg
-at ff_cold and 38.4 deg at ss_cold through the charge switch, where four and five of the eight
-samples fall under 55 deg.
-The channel before the charge path's resistor gave the same 27.3 deg at ff_cold, so the buffer's
-boost carries this weakness from its first cut. It is listed in doc/failures.md.
+The buffer never pulls its output current under half the string current after Vcp's peak, so the
+release rows miss (see Figures not met). Vcp reaches its level from below, and at its peak the
+electrode still draws current.
 
 ### Drawn core
 
@@ -422,11 +423,9 @@ in the 600 ns charge phase and gives a count that depends on the conversion befo
 
 | Figure | Status | Reason |
 |---|---|---|
-| Vcharge error, peak charge current and Vcp overshoot at ss_hot from 0 V (charge) | no result | in ngspice the area diode of the dantenna in the kit's pad cell steps its reverse current 1000-fold at 0.103 V, and at 125 C the charge from 0 V stops there 2 ns after charge is asserted (review R15). The same bench from 0.2 V stands in with limits cut by a tenth and meets them: 1.46 mV, 1.21 mA and 63.8 mV behind 500 ohm. The conv bench passes the same charge phase at ss_hot with a residual of 0.61 mV |
-| Vcp overshoot with no series resistance (charge, own rows) | missed | 122.4 to 134.0 mV from 0.2 V at the four corners against 90 mV. The boost keeps sourcing for 20 to 40 ns after Vcp arrives, and the charge path's resistor carries that current as a step on Vcp. Four attempts are recorded in doc/failures.md. Behind 500 ohm every overshoot row holds |
-| Vcharge error at the range crossing ff_hot_slowrc (fast transistors, slow passives, 125 C, 3.6 V; charge from 0.2 V, `make crossings`) | missed | 9.65 mV behind 500 ohm against 1.8 mV (8.68 to 15.6 mV in two mismatch samples). The buffer sources 0.84 mA there, Vcp overshoots by 70 mV, and the buffer's current then falls only about 13 uA under its rest value, so the electrode comes down slowly. No fix was tried; doc/crossings.md |
-| Buffer margin through the charge path with no series resistance at ff_hot_slowrc (pmsource, `make crossings`) | missed | 53.0 deg at 2 mA against 55 deg, 45.4 deg in one of two mismatch samples; 58.8 deg at 1 mA, and a charge at that crossing peaks at 0.84 to 0.94 mA. Every sign-off corner holds 61.7 deg or more |
-| Vcp overshoot with no series resistance at the range crossings (`make crossings`) | missed | 112 to 173 mV, the same late turn-off of the boost as at the corners |
+| Vcharge error, peak charge current, Vcp overshoot, crossings, undershoot and overlap at ss_hot from 0 V (charge) | no result | in ngspice the area diode of the dantenna in the kit's pad cell steps its reverse current 1000-fold at 0.103 V, and at 125 C the charge from 0 V stops there 2 ns after charge is asserted (review R15). The same bench from 0.2 V stands in with limits cut by a tenth and meets them: 0.197 mV, 1.45 mA and 2.14 mV |
+| Buffer release after Vcp's peak (charge, own rows) | missed | the output current falls to 62.6 to 75.2 uA after the peak, against 36 to 44 uA (half the string current) within 50 ns, at every corner, in every sample and at every crossing. The buffer brings Vcp to its level from below with 8 mV of overshoot at most, and at the peak the electrode still draws current. Falling under half the string current would take about 12 mV of overshoot. doc/failures.md records the sizings tried |
+| Push and pull overlap at the range crossing ff_hot_low (charge, `make crossings`) | missed | the pull device rests at 119 uA there, over the 0.1 mA level, so the overlap counts the whole run after the charge (2673 to 2801 ns against 30 ns). The constant-gm bias gives 2.35 times its ss_cold current there. Every sign-off corner and the other two crossings give 0 ns. Three recorded attempts at the rest point traded this against the settling at ss_cold (doc/failures.md) |
 
 The eight-channel front end with per-channel phase timing is the next step and is not part of this
 IP.
