@@ -81,3 +81,20 @@ second release run equal those of its CI run row for row (values.csv). Three of 
 the ngspice stop on the kit's pad cell, whose stand-in rows from 0.2 V are met, and two are the
 overshoot at 0 ohm, which stays unmet with its best figure after four recorded attempts
 (doc/failures.md).
+
+## Class-AB buffer
+
+With the class-AB buffer and the charge and margin rows in mismatch at every corner, `.ci/run` ran
+on a clean clone with an empty HOME in a new Python virtual environment, on this machine's 8 cores
+while two other simulations shared them. It exited 0 in 25 min 37 s of wall time and 148
+core-minutes (8,786 s user and 90 s system time). pytest ran 115 tests in 15 s, `signoff run
+signoff/pocketsense_core.toml` ended SIGNOFF PASS, and `signoff run signoff/pocketsense.toml` ended
+SIGNOFF OPEN with 77 of 88 rows met in its spec group (1,338 s) and the three planted faults passed
+(140 s). By the run folders' times the spec group's CPU went to conv (55 minutes for four runs),
+tmode (52 minutes for twelve), powerup (16), charge (11, 41 runs), pmsource (8, 176 runs), switches
+(5), pm and pmopen (3 each). The margin rows in 8 samples at every corner and the charge rows in 8
+samples at tt and ss_cold added about 25 core-minutes. On a 2-core machine the same work should take
+about 75 minutes.
+
+The steps of `make crossings` other than powerup and supmon took 10 minutes of wall time with 5
+jobs.
