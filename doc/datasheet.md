@@ -366,7 +366,9 @@ logarithmic, the slope falls from 13 to 28 counts/pF at 20 pF to 2.5 to 5.6 coun
 | ff_cold | 284 | 396 | 511 | 572 | 2.51 counts/pF |
 
 These counts are from the model with parameters from the block runs of the extracted core (`make
-linearity`, doc/linearity.md).
+linearity`, doc/linearity.md), made on the channel with the released buffer and its 120 ohm charge
+path. The class-AB buffer changes neither the string ratio nor the share path, and conv counts 703
+at 70 pF and tt with it (704 before), but `make linearity` and `make window` were not run again.
 
 ### Curves
 
