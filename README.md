@@ -34,13 +34,16 @@ conversion and its timing, the results at each corner, the production test and t
 
 In the last CI run, on a clean clone in a new virtual environment, `signoff run
 signoff/pocketsense_core.toml` ended SIGNOFF PASS and `signoff run signoff/pocketsense.toml` ended
-SIGNOFF OPEN with 56 of 61 rows met; the release run (`--release`) failed on the same five rows
-(doc/runtime.md). Three of them are the charge bench's figures at ss_hot, whose transient stops on
+SIGNOFF OPEN with 77 of 88 rows met (doc/runtime.md, "Class-AB buffer"). The open rows are on
+`signoff/pending`. Seven are the charge bench's figures at ss_hot, whose transient from 0 V stops on
 a protection diode of the kit's pad cell at 125 C in ngspice, and rows from 0.2 V stand in for them.
-The other two are the Vcp overshoot with no series resistance, which misses its limit after four
-recorded attempts. They stand on `signoff/pending` with the eight-channel front end, and the
-datasheet gives each figure not met with its reason. Only SIGNOFF PASS is signed off, so the channel
-is not signed off yet.
+The other four are the buffer's release after Vcp's peak, which a buffer that brings Vcp to its level
+from below does not meet. The supply monitor's absolute vdda test, the core's reset on hold and the
+eight-channel front end are not built yet and stand on the same list. The datasheet gives each
+figure not met with its reason. Only SIGNOFF PASS is signed off, so the channel is not signed off.
+
+The buffer is a class-AB folded cascode with a flipped-voltage-follower input (datasheet, "Buffer").
+It draws 0.54 mA at rest at typical, and the channel converts at 2.26 mW there.
 
 ## What the count means
 

@@ -10,100 +10,86 @@ stays out of CI, and `make crossings` runs them.
 | ss_cold_fastrc | ss | bcs | -40 C | 3.0 V, 1.08 V |
 | ff_hot_slowrc | ff | wcs | 125 C | 3.6 V, 1.32 V |
 
-The figures below come from one run of the target's steps on the released channel (the supply
-monitor, the 120 ohm charge path), with the seven drawn cells extracted and the rest as schematics:
+The figures below come from the steps of `make crossings` on the channel with the class-AB buffer,
+with the seven drawn cells extracted and the rest as schematics, 2 mismatch samples where a row
+takes samples:
 
-- the blocks' benches at all three crossings with 2 mismatch samples (`signoff sim
-  crossings/crossings.toml pm pmsource pmopen cdelay startup powerup supmon switches offset --corner
-  ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --samples 2 -j 2`), 99 minutes of wall time on 2 cores,
-  of which an hour went to four powerup runs that ran into the 30-minute time-out (see "Failures");
-- the charge bench, from 0 V at ss_cold_fastrc without samples and from 0.2 V at the two 125 C
-  crossings with 2 samples, at 0 and 500 ohm (see "Charge bench");
+- the blocks' benches other than powerup and supmon at all three crossings (`signoff sim
+  crossings/crossings.toml pm pmsource pmopen cdelay startup switches offset --corner
+  ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --samples 2 -j 5`);
+- the charge bench from 0 V at ss_cold_fastrc without samples, and from 0.2 V at all three crossings
+  with 2 samples, at 0 and 500 ohm (see "Charge bench");
 - conv at ff_hot_low from 0.2 V and tmode at ff_hot_low, each on its own.
 
-The four later steps were started by hand, with the target's commands, while the blocks' step ran;
-the first conv run at ff_hot_low, from 0 V, gave no result (see "Failures"), and the target now
-starts it at 0.2 V. The powerup runs with both supplies together were run again after a change of
-the bench's release measure (`signoff sim crossings/crossings.toml powerup --corner
-ff_hot_low,ff_hot_slowrc --at order=1 --at tramp=1u,100u --samples 2`).
+The steps were run by hand with the target's commands and 5 jobs in place of 2, and took 10 minutes
+of wall time. powerup and supmon were not run again: the supply monitor and the shifters have not
+changed since the run on the released channel, and their figures below are from that run (with the
+120 ohm charge path, which the powerup bench drives from a source through 1 kohm, not from the
+buffer).
 
 ## Results
 
 | Figure | Limit | ff_hot_low | ss_cold_fastrc | ff_hot_slowrc |
 |---|---|---|---|---|
-| buffer margin, worst of 2 to 72 pF at 0 and 500 ohm (pm) | 55 deg | 56.8 deg | 58.0 deg | 71.0 deg |
-| buffer margin while sourcing 0.2 to 2 mA at vcp, 500 ohm (pm) | 55 deg | 87.6 deg | 69.5 deg | 76.9 deg |
-| the same, 2 mismatch samples | 55 deg | 86.9 deg | 66.0 deg | 65.7 deg |
-| margin through the charge path, 0 to 2 mA, 0 and 500 ohm (pmsource) | 55 deg | 58.9 deg | 63.3 deg | **53.0 deg** |
-| the same, 2 mismatch samples | 55 deg | 57.4 deg | 59.3 deg | **45.4 deg** |
-| buffer margin, charge switch open (pmopen) | 55 deg | 78.9 deg | 74.3 deg | 83.2 deg |
-| Vcharge error at 600 ns, 500 ohm (charge) | 2 mV, 1.8 mV from 0.2 V | 0.91 mV | 0.051 mV | **9.65 mV** |
-| Vcp overshoot while charging, 500 ohm (charge) | 100 mV, 90 mV from 0.2 V | 80.4 mV | 69.1 mV | 69.8 mV |
-| Vcp overshoot while charging, 0 ohm (charge) | 100 mV, 90 mV from 0.2 V | **167 mV** | **173 mV** | **112 mV** |
-| peak current sourced while charging, 500 ohm (charge) | 0.8 mA | 1.32 mA | 1.99 mA | 0.84 mA |
+| buffer margin, worst of 2 to 72 pF at 0 and 500 ohm (pm) | 55 deg | 69.8 deg | 69.1 deg | 74.3 deg |
+| the same at rest with 2 and 72 pF on Vcp, 2 samples | 55 deg | 69.8 deg | 69.3 deg | 74.3 deg |
+| buffer margin while sourcing 0.2 to 3 mA at vcp, 500 ohm (pm) | 55 deg | 106 deg | 88.2 deg | 108 deg |
+| the same at 0.2 and 3 mA, 2 samples | 55 deg | 106 deg | 88.5 deg | 108 deg |
+| margin through the charge path, 0 to 3.5 mA at 0 ohm and to 2 mA at 500 ohm (pmsource) | 55 deg | 84.6 deg | 85.6 deg | 84.9 deg |
+| the same at 0.2 and 3.5 mA at 0 ohm, 2 samples | 55 deg | 86.0 deg | 89.9 deg | 87.4 deg |
+| buffer margin, charge switch open (pmopen), nominal and 2 samples | 55 deg | 69.4 deg | 68.8 deg | 74.0 deg |
 | comparator delay (cdelay) | 150 ns | 16.0 ns | 37.9 ns | 36.7 ns |
 | bias start-up (startup) | 5 us | 0 us | 0 us | 0 us |
-| highest switch gate in power-up, every order and ramp that gave a result, with samples (powerup) | 0.3 V | 0.064 V | 0.076 V | 0.056 V |
-| supply monitor: vddd release, vdda release, with samples (supmon) | 0.6 to 1.0 V, 1.5 to 2.7 V | 0.607 V, 1.70 V | 0.886 V, 2.025 V | 0.662 V, 1.99 V |
-| supply monitor: vddd and vdda hysteresis, with samples (supmon) | 30 mV, 50 mV | 73 mV, 155 mV | 41 mV, 123 mV | 81 mV, 170 mV |
-| supply monitor current (supmon) | 3 uA | 0.63 uA | 1.04 uA | 0.95 uA |
+| highest switch gate in power-up, every order and ramp that gave a result, with samples (powerup, released channel) | 0.3 V | 0.064 V | 0.076 V | 0.056 V |
+| supply monitor: vddd release, vdda release, with samples (supmon, released channel) | 0.6 to 1.0 V, 1.5 to 2.7 V | 0.607 V, 1.70 V | 0.886 V, 2.025 V | 0.662 V, 1.99 V |
+| supply monitor: vddd and vdda hysteresis, with samples (supmon, released channel) | 30 mV, 50 mV | 73 mV, 155 mV | 41 mV, 123 mV | 81 mV, 170 mV |
+| supply monitor current (supmon, released channel) | 3 uA | 0.63 uA | 1.04 uA | 0.95 uA |
 | worst switch and shifter rows (switches) | each row | met | met | met |
 | comparator offset sigma, 2 samples (offset) | 3 mV, stretch | 1.88 mV | 1.73 mV | 1.86 mV |
 | count at 70 pF (conv, from 0.2 V) | 300 to 1500 | 390 | | |
 | count step, 70 to 72 pF (conv) | 2 | 3 | | |
 | conversion time (conv) | 12.5 us | 4.79 us | | |
-| Vref at the crossing (conv) | 0.2 mV | 0.091 mV | | |
-| test-mode count against the equation (tmode) | 3 % | 0.010 % | | |
+| Vref at the crossing (conv) | 0.2 mV | 0.099 mV | | |
+| analog power while converting (conv) | | 3.17 mW | | |
+| test-mode count against the equation (tmode) | 3 % | 0.009 % | | |
 
-Figures in bold miss their limits. The thinnest 2 pF step is 3 counts at ff_hot_low, as the review
-predicted (2.9 to 3.1). converts_tt, the count window at typical, is printed as missed at
-ff_hot_low, where it does not apply: the signoff configuration takes it at tt alone.
-
-Every block row holds at the three crossings except the sourcing margin through the charge path at
-ff_hot_slowrc with no series resistance and 2 mA drawn: 53.0 deg, and 45.4 deg in mismatch sample 1
-(55.2 deg in sample 2). At 1 mA it is 58.8 deg, and a charge at that crossing peaks at 0.84 mA
-behind 500 ohm and 0.94 mA with none, so the loop does not pass through 2 mA there; the row, which
-takes 0.2 to 2 mA at every corner, is still missed. With no series resistance the buffer's
-margin at 72 pF is also the smallest at ff_hot_low (56.8 deg), so these two crossings are worth
-keeping in mind when the buffer changes again.
+The thinnest 2 pF step is 3 counts at ff_hot_low, as the review predicted (2.9 to 3.1).
+converts_tt, the count window at typical, is printed as missed at ff_hot_low, where it does not
+apply: the signoff configuration takes it at tt alone. Every margin row holds at the three
+crossings, nominal and in both samples, with 68.8 deg or more.
 
 ## Charge bench
 
 In ngspice the area diode of the dantenna in the pad cell's secondary protection steps its reverse
 current 1000-fold at about 0.1 V, and a charge from 0 V crosses that step within a few nanoseconds.
-At 125 C the transient stops there, so at ff_hot_low and ff_hot_slowrc the electrode starts at 0.2 V,
-as the stand-in rows at ss_hot do. It then charges through 1.8 V instead of 2.0 V, and its limits
-shrink by the same tenth to 1.8 mV and 90 mV. At ss_cold_fastrc it starts at 0 V. The runs are made
-by these two commands (the charge steps of `make crossings`):
-
-    signoff sim crossings/crossings.toml charge --corner ss_cold_fastrc --at v0=0 --at rser=0,500 --samples 0 -j 2
-    signoff sim crossings/crossings.toml charge --corner ff_hot_low,ff_hot_slowrc --at v0=0.2 --at rser=0,500 --samples 2 -j 2
+At 125 C the transient stops there, so every crossing charges from 0.2 V with 2 samples, as the
+stand-in rows at ss_hot do. It then charges through 1.8 V instead of 2.0 V, and its voltage limits
+shrink by the same tenth. ss_cold_fastrc also charges from 0 V without samples.
 
 | Figure | Limit | ff_hot_low | ss_cold_fastrc | ff_hot_slowrc |
 |---|---|---|---|---|
-| electrode start | | 0.2 V | 0 V | 0.2 V |
-| Vcharge error at 600 ns, 500 ohm | 2 mV, 1.8 mV from 0.2 V | 0.91 mV | 0.051 mV | 9.65 mV |
-| the same, 2 mismatch samples | | 0.82 to 0.92 mV | not run | 8.68 to 15.6 mV |
-| Vcharge error at 600 ns, 0 ohm | | 0.078 mV | 0.003 mV | 0.64 mV |
-| the same, 2 mismatch samples | | 0.68 to 1.45 mV | not run | 0.47 to 4.77 mV |
-| Vcp overshoot, 500 ohm | 100 mV, 90 mV from 0.2 V | 80.4 mV | 69.1 mV | 69.8 mV |
-| the same, 2 mismatch samples | | 80.8 to 84.0 mV | not run | 69.6 to 73.1 mV |
-| Vcp overshoot, 0 ohm | | 167 mV | 173 mV | 112 mV |
-| the same, 2 mismatch samples | | 168 to 171 mV | not run | 105 to 111 mV |
-| peak sourced current, 500 ohm | 0.8 mA | 1.32 mA | 1.99 mA | 0.84 mA |
-| the same, 2 mismatch samples | | 1.32 to 1.39 mA | not run | 0.79 to 0.86 mA |
-| peak sourced current, 0 ohm | 0.8 mA | 1.65 mA | 2.59 mA | 0.94 mA |
-| the same, 2 mismatch samples | | 1.65 to 1.77 mA | not run | 0.89 to 0.96 mA |
+| Vcharge error at 600 ns, 500 ohm, from 0.2 V, nominal and 2 samples | 1.8 mV | 0.049 mV | 0.066 mV | 0.144 mV |
+| the same from 0 V | 2 mV | | 0.066 mV | |
+| Vcp overshoot, 0 and 500 ohm, from 0.2 V, nominal and 2 samples | 90 mV | 3.1 mV | 8.2 mV | 1.75 mV |
+| peak sourced current, 500 and 0 ohm, from 0.2 V | 0.8 mA | 1.68 and 3.01 mA | 1.84 and 3.49 mA | 1.51 and 2.56 mA |
+| crossings of the settled Vcp after its peak, with samples | 2 | 0 | 1 | 0 |
+| undershoot after the peak, with samples | 9 mV | 0.01 mV | 2.90 mV | 0.002 mV |
+| push and pull both over 0.1 mA, with samples | 30 ns | **2673 to 2801 ns** | 0 ns | 0 ns |
+| output current under half the string current after Vcp's peak, with samples | 50 ns | **never** | **never** | **never** |
 
-Against the run before the charge path resistor, ff_hot_low now holds behind 500 ohm (it gave
-1.90 mV, and 90.0 and 92.9 mV of overshoot in its samples), and the overshoot at 0 ohm fell from 134
-to 236 mV to 112 to 173 mV. ff_hot_slowrc settles worse (9.65 mV, was 7.90 mV). In its waveform the
-buffer's current rises over 170 ns to 0.84 mA, Vcp overshoots by 70 mV and the electrode by 40 mV
-about 400 ns after charge is asserted, and then the buffer's output current falls only about 13 uA
-under its rest value, so the electrode comes down through 500 ohm at about 0.15 mV/ns and is still
-9.7 mV high at 600 ns; it is within 1.8 mV 735 ns after charge is asserted. This is the late
-turn-off of the boost that gives the overshoot at 0 ohm, at the crossing where the slew is longest.
-No fix was tried, and the miss stands on signoff/pending under crossings:spec:vcharge_settle*.
+Figures in bold miss their limits. At ff_hot_low the pull device rests at 119 uA, over the 0.1 mA
+level, while the push device rests at 204 uA, so the two count as overlapping for the whole run
+after the charge, though neither pushes against the other. The constant-gm bias gives 2.35 times
+its ss_cold current at that crossing, while the string current moves by a fifth, and the pull
+device rests at the class-AB rest current less about half the string current. A smaller rest point
+cut the pull device off at rest in mismatch samples at ss_cold (doc/failures.md), so the miss
+stands on signoff/pending under crossings:spec:charge_overlap*. The release rows miss here as at
+every corner, because the buffer brings Vcp to its level from below and the electrode still draws
+current at Vcp's peak (crossings:spec:charge_release*).
+
+Against the released buffer, ff_hot_slowrc now settles to 0.144 mV behind 500 ohm (was 9.65 mV),
+the overshoot at 0 ohm fell from 112 to 173 mV to 8.2 mV at most, and the margin through the charge
+path at 0 ohm holds 84.9 deg at ff_hot_slowrc (was 53.0 deg at 2 mA).
 
 ## Failures
 
@@ -127,6 +113,3 @@ No fix was tried, and the miss stands on signoff/pending under crossings:spec:vc
   the target runs the hot crossing from 0.2 V. The earlier run of the channel at this crossing,
   before the supply monitor and the charge path resistor, completed from 0 V with the same count of
   390 and step of 3.
-- **The sourcing margin through the charge path at ff_hot_slowrc with 0 ohm** (53.0 deg, 45.4 deg in
-  one sample) and **the overshoot at 0 ohm** stand on signoff/pending under
-  crossings:spec:buffer_pm_sourcing_path* and crossings:spec:charge_overshoot*.

@@ -77,6 +77,20 @@ ps_core's own supply and ground are the standard-cell rails (vddd and vssa).
 | electrode capacitance Cext | 20 | | 70 | pF |
 | electrode series resistance | 0 | | 500 | ohm |
 
+## Power-up
+
+Either supply may come up first. ps_supmon drives one hold line into every level-up shifter, and
+while hold is high every switch enable and test gate stays low, so no switch closes with one supply
+missing. hold falls once vddd is above 0.70 to 0.91 V with vdda up, and once vdda is above 1.83 to
+2.26 V with vddd up (supmon, at the four corners). Both of its tests are still relative, so with the
+two supplies ramping together over 100 us at the fast 125 C crossings it lets go with vddd at about
+0.46 V and vdda at 1.28 V (review R20, on signoff/pending).
+
+hold does not reset ps_core. The host must therefore hold rst_n low until vddd and vdda are both
+within their operating range. In reset ph_dis is high, so Cint is held empty, and the other phases
+are low. ps_core does not synchronise the release of rst_n, so it should be released in IDLE with
+start low (doc/ps_core.md), and no conversion starts before the next rising edge of start.
+
 ## Absolute maximum ratings
 
 No stress test of this IP was run. The limits below are the kit's own device ratings, which every
@@ -130,7 +144,7 @@ below. Each gap keeps break-before-make at the switch gates after the level shif
 | discharge | rdis, counter running until the comparator falls | count + 3 |
 | end | dis | 3, then done |
 
-From the rising edge of start to done a 70 pF conversion takes 7.95 us at typical and 11.80 us at
+From the rising edge of start to done a 70 pF conversion takes 7.95 us at typical and 11.81 us at
 ss_cold, the slowest corner. count, ovf and err change together on the edge that ends discharge, 3
 cycles before done (see Timing below). A start
 edge during a conversion is ignored, and tmode and atest_en are taken only between conversions, so a
@@ -233,27 +247,27 @@ stops in ngspice (review R15).
 
 ## Results
 
-The figures below are from one `signoff run signoff/pocketsense.toml --release` on this machine, on
-a clean clone of the commit that carries this datasheet's circuits, after its CI run (doc/runtime.md,
-"Release of the single channel"). The seven cells of the drawn core
-are simulated as extracted from their layout, and the rest of the channel (buffer, string, charge
-switch, level-up shifters, supply monitor, test mux, Ctest and the kit's pad cell) as schematics.
-The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 125 C, wcs
-passives) and ff_cold (3.6 V, -40 C, bcs passives), with vddd at 1.2, 1.08, 1.08 and 1.32 V.
+The figures below are from `signoff run signoff/pocketsense.toml` on this machine, on the commit
+that carries the class-AB buffer (doc/runtime.md, "Class-AB buffer"). The seven cells of the drawn
+core are simulated as extracted from their layout, and the rest of the channel (buffer, string,
+charge switch, level-up shifters, supply monitor, test mux, Ctest and the kit's pad cell) as
+schematics. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V,
+125 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives), with vddd at 1.2, 1.08, 1.08 and
+1.32 V.
 
 ### Conversion
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| count at 70 pF (conv) | 670 to 760 at tt, 300 to 1500 | 704 | 1089 | 744 | 571 |
+| count at 70 pF (conv) | 670 to 760 at tt, 300 to 1500 | 703 | 1089 | 743 | 571 |
 | count step, 70 to 72 pF (conv) | 2 or more | 6 | 10 | 7 | 5 |
-| conversion time at 70 pF, charge to done (conv) | 12.5 us | 7.93 us | 11.78 us | 8.33 us | 6.60 us |
-| start to done at 70 pF (conv) | | 7.96 us | 11.81 us | 8.36 us | 6.63 us |
-| analog power while converting (conv) | 8.5 mW at tt | 5.19 mW | | | |
-| test-mode count against the equation (tmode) | 3 % | 0.22 % | 0.09 % | 0.10 % | 0.07 % |
-| model against transistors, Tref at 30 pF (model) | 2 % | 0.030 % | 0.076 % | 0.072 % | 0.026 % |
+| conversion time at 70 pF, charge to done (conv) | 12.5 us | 7.92 us | 11.78 us | 8.32 us | 6.60 us |
+| start to done at 70 pF (conv) | | 7.95 us | 11.81 us | 8.35 us | 6.63 us |
+| analog power while converting (conv) | 8.5 mW at tt | 2.26 mW | | | |
+| test-mode count against the equation (tmode) | 3 % | 0.21 % | 0.08 % | 0.10 % | 0.07 % |
+| model against transistors, Tref at 30 pF (model) | 2 % | 0.026 % | 0.001 % | 0.003 % | 0.053 % |
 
-Over 8 mismatch samples at tt the test-mode count lies 0.09 to 0.86 % from the equation.
+Over 8 mismatch samples at tt the test-mode count lies 0.02 to 0.53 % from the equation.
 
 ### Blocks
 
@@ -276,7 +290,7 @@ Over 8 mismatch samples at tt the test-mode count lies 0.09 to 0.86 % from the e
 | margin while sourcing 0 to 2 mA through the charge switch, 0 and 500 ohm (pmsource, own row) | 55 deg | 84.4 deg | 85.7 deg | 89.2 deg | 79.6 deg |
 | the same at 3 and 3.5 mA with no series resistance (pmsource, own row) | 55 deg | 89.4 deg | 89.6 deg | 91.7 deg | 87.6 deg |
 | margin with the charge switch open (pmopen, own row) | 55 deg | 71.5 deg | 72.9 deg | 74.6 deg | 68.0 deg |
-| Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.074 mV | 0.055 mV | 0.045 mV | 0.106 mV |
+| Vref at the crossing against the start of discharge (conv, own row) | 0.2 mV | 0.084 mV | 0.068 mV | 0.067 mV | 0.105 mV |
 | comparator delay to the logic input (cdelay) | 150 ns | 40.7 ns | 56.2 ns | 28.0 ns | 40.0 ns |
 | bias start-up after the supply ramp (startup) | 5 us | 0 us | 0 us | 0 us | 0 us |
 | highest switch enable, vdda up with vddd at 0 (powerup, own row) | 0.3 V | 0.050 V | 0.054 V | 0.050 V | 0.053 V |
@@ -343,7 +357,7 @@ cells and nets, early and late.
 | worst hold slack, slow and fast (flow) | 0 ns | 0.095 ns |
 | derate read back from the timing session (flow) | 5 % | 5.00 % |
 | logic power at 100 MHz, typical (flow) | stretch | 0.573 mW |
-| analog and logic power at tt | 8.5 mW | 5.78 mW |
+| analog and logic power at tt | 8.5 mW | 2.83 mW |
 
 ### Count against Cext
 
