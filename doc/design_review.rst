@@ -199,3 +199,18 @@ release, and R17 to R21 from a reading of the released channel's netlists and wa
      - nothing is added on Vcp: the string's 80 uA is carried by the push device, and the floor
        and compensation capacitors draw no current
      - buffer_pm and buffer_pm_switch_open at every corner (68.0 deg worst) and at the crossings
+   * - R20
+     - vdda and vddd ramping together over 100 us at ff_hot_low and ff_hot_slowrc: ps_supmon lets
+       go with vddd at 0.46 to 0.47 V and vdda at 1.28 to 1.29 V, under its own 0.6 V and 1.5 V,
+       since both of its tests are relative; the powerup bench ties ps_core's phase inputs low
+     - major
+     - planned: an absolute vdda test that enables the vddd test, supmon rows in every supply
+       order, and hold resetting ps_core through a level-down shifter; not built yet
+     - signoff/pending (supmon_absolute_vdda, core_reset_on_hold); the datasheet's power-up
+       contract asks the host to hold rst_n low until both supplies are up
+   * - R21
+     - a shorted electrode (200 ohm to ground) in the share stops ngspice on the pad cell's
+       DCNDiode at tt, as the charge from 0 V does at 125 C
+     - verification
+     - planned: the shorted case on the model in the logic bench; not built yet
+     - signoff/pending (shorted_electrode_model)
