@@ -98,3 +98,11 @@ about 75 minutes.
 
 The steps of `make crossings` other than powerup and supmon took 10 minutes of wall time with 5
 jobs.
+
+The same `.ci/run`, again on a clean clone of main with an empty HOME in a new virtual environment,
+on the commit that carries the buffer's documents (806a022), exited 0 in 30 min 32 s of wall time
+and 170 core-minutes (10,075 s user and 102 s system time), with two other simulations on 2 of the 8
+cores. It gave the same verdicts: pytest 115 passed, SIGNOFF PASS for the drawn core, and SIGNOFF
+OPEN with 77 of 88 rows met (spec group 1,577 s, faults 187 s). The two runs differ by 22
+core-minutes on the same work, so the machine's load counts for about a sixth of the figure.
+
