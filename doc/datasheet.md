@@ -160,7 +160,7 @@ without done, with Cint emptied at once. doc/ps_core.md describes the sequencer 
 | rising edge of start to ph_charge | 2 | | 3 | clk cycles |
 | count, ovf and err valid before done rises | | 3 | | clk cycles |
 | done high | | 1 | | clk cycle |
-| vdda current between conversions, tt | | 1.54 | | mA |
+| vdda current between conversions, tt | | 0.65 | | mA |
 | settled supplies to the first valid count, tt | | 16.1 | | us |
 | settled supplies to the first valid count, ss_cold | | 23.8 | | us |
 
@@ -175,7 +175,7 @@ count, ovf and err are latched together on the clock edge that ends discharge, 3
 and held until the edge that ends the next conversion's discharge. A host may read them on done, or at
 any time until the next conversion's discharge ends.
 
-Between conversions the channel draws 1.54 mA from vdda at tt, nearly all of it the buffer (1.42 mA, charge bench, `iq_ota_ma`),
+Between conversions the channel draws 0.65 mA from vdda at tt, nearly all of it the buffer (0.54 mA, charge bench, `iq_ota_ma`),
 which stays on to hold Vcp and Vref (conv, `idle_ma`, averaged over 0.45 us before the first start).
 After power-up, the supply monitor releases the level shifters once both supplies are up, the bias
 starts at once (startup bench, 0 us at every corner), and Vcp settles within 2 mV of its final value
